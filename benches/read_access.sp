@@ -1,0 +1,200 @@
+* Blarik read_access: read wordline rise to Q, with the worst data on the other 15 cells
+* Two columns of the array share one row decoder, as two of the sixteen columns do:
+*   column xa (column 0) holds 1 in the read row 10 and 0 in the other 15 rows: RBL must fall
+*   alone, against the keeper; t_wl_q_ns = RWL10 (at the cells) rising through 50% to Q rising
+*   through 50%.
+*   column xb (column 1) holds 0 in row 10 and 1 in the other 15 rows: their leakage pulls on
+*   RBL and Q must stay below 10% of vdd the whole run; if it does not, t_wl_q_ns is not printed.
+* The other 14 columns of row 10 are its read-wordline load: 14 bit cells holding 1 (the read
+* stack's gate then sees its full channel) with their RBL at the precharged level, plus the row
+* wire. Rows whose header sits in the other 14 columns get that header here, driven from HFLT.
+* Sequence as the sequencer gives it, period 20 ns, clock high first:
+*   0 ns     clock high: PRE_N low, every RBL precharged; address 10 decoded
+*   10 ns    falling edge: PRE_N high; RWLEN and LEN high: RWL10 rises, Q follows the sense
+*   19.7 ns  PRE_N falls 300 ps before LEN at the inputs: the interlock in each rdper holds the
+*            precharge off until its local LEN has fallen; len_lead_ns is measured in xa from
+*            LEN falling through 50% to the local precharge gate pcg falling through 50%
+*   20 ns    rising edge: LEN and RWLEN fall; precharge
+*   30 ns    falling edge: the same read again (xa discharges RBL, its sense output is high)
+*   35 ns    RET rises with the clock low; the sequencer's reset takes LEN and RWLEN low 1 ns
+*            later and leaves PRE_N high. The keeper alone must bring xa's RBL back to vdd:
+*            rbl_ret_mv is xa's RBL 200 ns after RET, and q_ret_mv its Q (the latch must keep the 1).
+* Every input comes through a kit buffer (sg13g2_buf_1) on VDD with 150 ps edges at its input;
+* each Q drives the input of a sg13g2_buf_1 and 3 fF of wire.
+
+* the kit's standard cells: signoff drops this line and supplies sg13g2_buf_1 itself; run by hand,
+* the kit's .spiceinit finds the file on its source path
+.include sg13g2_stdcell.spice
+
+.param tr=150p
+vvdd vdd 0 {vdd}
+
+* ---- stimulus at the buffer inputs ----
+vpre  pre_s  0 pwl(0 0 10n 0 '10n+tr' {vdd} 19.7n {vdd} '19.7n+tr' 0 30n 0 '30n+tr' {vdd})
+vlen  len_s  0 pwl(0 0 10n 0 '10n+tr' {vdd} 20n {vdd} '20n+tr' 0 30n 0 '30n+tr' {vdd} 36n {vdd} '36n+tr' 0)
+vrwle rwle_s 0 pwl(0 0 10n 0 '10n+tr' {vdd} 20n {vdd} '20n+tr' 0 30n 0 '30n+tr' {vdd} 36n {vdd} '36n+tr' 0)
+vret  ret_s  0 pwl(0 0 35n 0 '35n+tr' {vdd})
+* address 10 = AQ3 AQ2 AQ1 AQ0 = 1 0 1 0; write controls and data rest low
+vhi   hi_s   0 {vdd}
+vlo   lo_s   0 0
+
+* ---- input buffers ----
+xbpre  pre_n pre_s  vdd 0 sg13g2_buf_1
+xblen  len   len_s  vdd 0 sg13g2_buf_1
+xbrwle rwlen rwle_s vdd 0 sg13g2_buf_1
+xbret  ret   ret_s  vdd 0 sg13g2_buf_1
+xba0   aq0   lo_s   vdd 0 sg13g2_buf_1
+xba1   aq1   hi_s   vdd 0 sg13g2_buf_1
+xba2   aq2   lo_s   vdd 0 sg13g2_buf_1
+xba3   aq3   hi_s   vdd 0 sg13g2_buf_1
+xbwp   wp    lo_s   vdd 0 sg13g2_buf_1
+xbflt  flt   lo_s   vdd 0 sg13g2_buf_1
+xbd    d     lo_s   vdd 0 sg13g2_buf_1
+xbwen  wen   lo_s   vdd 0 sg13g2_buf_1
+xbclr  clr   lo_s   vdd 0 sg13g2_buf_1
+
+* ---- row decoder ----
+xdec aq0 aq1 aq2 aq3 rwlen wp flt ret
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ hflt0 hflt1 hflt2 hflt3 hflt4 hflt5 hflt6 hflt7 hflt8 hflt9 hflt10 hflt11 hflt12 hflt13 hflt14 hflt15
++ vdd 0 rowdec
+
+* ---- the two judged columns: xa is column 0 (its header serves row 0), xb column 1 ----
+xa wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ vddc0 vddc1 vddc2 vddc3 vddc4 vddc5 vddc6 vddc7 vddc8 vddc9 vddc10 vddc11 vddc12 vddc13 vddc14 vddc15
++ hflt0 vddc0 d wen clr pre_n len ret qa vdd 0 column
+xb wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ vddc0 vddc1 vddc2 vddc3 vddc4 vddc5 vddc6 vddc7 vddc8 vddc9 vddc10 vddc11 vddc12 vddc13 vddc14 vddc15
++ hflt1 vddc1 d wen clr pre_n len ret qb vdd 0 column
+
+* ---- Q loads: a kit buffer input and 3 fF of wire each ----
+xqa qa_o qa vdd 0 sg13g2_buf_1
+xcqa qa 0 cparasitic c=3f
+xqb qb_o qb vdd 0 sg13g2_buf_1
+xcqb qb 0 cparasitic c=3f
+
+* ---- headers of rows 2..15, which sit in the other columns ----
+xh2  hflt2  vddc2  vdd hdr
+xh3  hflt3  vddc3  vdd hdr
+xh4  hflt4  vddc4  vdd hdr
+xh5  hflt5  vddc5  vdd hdr
+xh6  hflt6  vddc6  vdd hdr
+xh7  hflt7  vddc7  vdd hdr
+xh8  hflt8  vddc8  vdd hdr
+xh9  hflt9  vddc9  vdd hdr
+xh10 hflt10 vddc10 vdd hdr
+xh11 hflt11 vddc11 vdd hdr
+xh12 hflt12 vddc12 vdd hdr
+xh13 hflt13 vddc13 vdd hdr
+xh14 hflt14 vddc14 vdd hdr
+xh15 hflt15 vddc15 vdd hdr
+
+* ---- row wires across the array (about 50 um, 10 fF each), as in the array ----
+xcrw0  rwl0  0 cparasitic c=10f
+xcvd0  vddc0  0 cparasitic c=10f
+xcrw1  rwl1  0 cparasitic c=10f
+xcvd1  vddc1  0 cparasitic c=10f
+xcrw2  rwl2  0 cparasitic c=10f
+xcvd2  vddc2  0 cparasitic c=10f
+xcrw3  rwl3  0 cparasitic c=10f
+xcvd3  vddc3  0 cparasitic c=10f
+xcrw4  rwl4  0 cparasitic c=10f
+xcvd4  vddc4  0 cparasitic c=10f
+xcrw5  rwl5  0 cparasitic c=10f
+xcvd5  vddc5  0 cparasitic c=10f
+xcrw6  rwl6  0 cparasitic c=10f
+xcvd6  vddc6  0 cparasitic c=10f
+xcrw7  rwl7  0 cparasitic c=10f
+xcvd7  vddc7  0 cparasitic c=10f
+xcrw8  rwl8  0 cparasitic c=10f
+xcvd8  vddc8  0 cparasitic c=10f
+xcrw9  rwl9  0 cparasitic c=10f
+xcvd9  vddc9  0 cparasitic c=10f
+xcrw10 rwl10 0 cparasitic c=10f
+xcvd10 vddc10 0 cparasitic c=10f
+xcrw11 rwl11 0 cparasitic c=10f
+xcvd11 vddc11 0 cparasitic c=10f
+xcrw12 rwl12 0 cparasitic c=10f
+xcvd12 vddc12 0 cparasitic c=10f
+xcrw13 rwl13 0 cparasitic c=10f
+xcvd13 vddc13 0 cparasitic c=10f
+xcrw14 rwl14 0 cparasitic c=10f
+xcvd14 vddc14 0 cparasitic c=10f
+xcrw15 rwl15 0 cparasitic c=10f
+xcvd15 vddc15 0 cparasitic c=10f
+xcww10 wwl10 0 cparasitic c=10f
+
+* ---- the other 14 columns' cells on row 10: read-wordline load, each holding 1 ----
+xl2  0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
+xl3  0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
+xl4  0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
+xl5  0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
+xl6  0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
+xl7  0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
+xl8  0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
+xl9  0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
+xl10 0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
+xl11 0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
+xl12 0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
+xl13 0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
+xl14 0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
+xl15 0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
+
+* ---- start states: column xa holds 1 in row 10 only, column xb 0 in row 10 only ----
+.ic v(xa.xb0.q)=0 v(xa.xb0.qb)={vdd} v(xa.xb1.q)=0 v(xa.xb1.qb)={vdd} v(xa.xb2.q)=0 v(xa.xb2.qb)={vdd} v(xa.xb3.q)=0 v(xa.xb3.qb)={vdd}
+.ic v(xa.xb4.q)=0 v(xa.xb4.qb)={vdd} v(xa.xb5.q)=0 v(xa.xb5.qb)={vdd} v(xa.xb6.q)=0 v(xa.xb6.qb)={vdd} v(xa.xb7.q)=0 v(xa.xb7.qb)={vdd}
+.ic v(xa.xb8.q)=0 v(xa.xb8.qb)={vdd} v(xa.xb9.q)=0 v(xa.xb9.qb)={vdd} v(xa.xb10.q)={vdd} v(xa.xb10.qb)=0 v(xa.xb11.q)=0 v(xa.xb11.qb)={vdd}
+.ic v(xa.xb12.q)=0 v(xa.xb12.qb)={vdd} v(xa.xb13.q)=0 v(xa.xb13.qb)={vdd} v(xa.xb14.q)=0 v(xa.xb14.qb)={vdd} v(xa.xb15.q)=0 v(xa.xb15.qb)={vdd}
+.ic v(xb.xb0.q)={vdd} v(xb.xb0.qb)=0 v(xb.xb1.q)={vdd} v(xb.xb1.qb)=0 v(xb.xb2.q)={vdd} v(xb.xb2.qb)=0 v(xb.xb3.q)={vdd} v(xb.xb3.qb)=0
+.ic v(xb.xb4.q)={vdd} v(xb.xb4.qb)=0 v(xb.xb5.q)={vdd} v(xb.xb5.qb)=0 v(xb.xb6.q)={vdd} v(xb.xb6.qb)=0 v(xb.xb7.q)={vdd} v(xb.xb7.qb)=0
+.ic v(xb.xb8.q)={vdd} v(xb.xb8.qb)=0 v(xb.xb9.q)={vdd} v(xb.xb9.qb)=0 v(xb.xb10.q)=0 v(xb.xb10.qb)={vdd} v(xb.xb11.q)={vdd} v(xb.xb11.qb)=0
+.ic v(xb.xb12.q)={vdd} v(xb.xb12.qb)=0 v(xb.xb13.q)={vdd} v(xb.xb13.qb)=0 v(xb.xb14.q)={vdd} v(xb.xb14.qb)=0 v(xb.xb15.q)={vdd} v(xb.xb15.qb)=0
+.ic v(xl2.q)={vdd} v(xl2.qb)=0 v(xl3.q)={vdd} v(xl3.qb)=0 v(xl4.q)={vdd} v(xl4.qb)=0 v(xl5.q)={vdd} v(xl5.qb)=0
+.ic v(xl6.q)={vdd} v(xl6.qb)=0 v(xl7.q)={vdd} v(xl7.qb)=0 v(xl8.q)={vdd} v(xl8.qb)=0 v(xl9.q)={vdd} v(xl9.qb)=0
+.ic v(xl10.q)={vdd} v(xl10.qb)=0 v(xl11.q)={vdd} v(xl11.qb)=0 v(xl12.q)={vdd} v(xl12.qb)=0 v(xl13.q)={vdd} v(xl13.qb)=0
+.ic v(xl14.q)={vdd} v(xl14.qb)=0 v(xl15.q)={vdd} v(xl15.qb)=0
+* both latches start with Q low
+.ic v(xa.xrd.qb)={vdd} v(qa)=0 v(xb.xrd.qb)={vdd} v(qb)=0
+
+.save v(vdd) v(rwl10) v(qa) v(qb) v(len) v(ret) v(xa.rbl) v(xa.xrd.pcg)
+
+.control
+tran 10p 250n 0 100p
+* half the supply, the 50% level of every timing measure
+let vsup = v(vdd)[0]
+let vhalf = 0.5*vsup
+* the 0-read: Q of xb below 10% of vdd through both reads and the retention that follows
+meas tran q0_max max v(qb) from=1n to=250n
+* the 1-read of xa
+let t_wl_q = -1
+meas tran t_wl_q trig v(rwl10) val=$&vhalf rise=1 targ v(qa) val=$&vhalf rise=1
+* interlock: local LEN falling to the local precharge gate falling, at the first rising edge
+let len_lead = -1e3
+meas tran len_lead trig v(len) val=$&vhalf fall=1 td=15n targ v(xa.xrd.pcg) val=$&vhalf fall=1 td=15n
+* retention entered after a read of 1: RBL and Q of xa 200 ns after RET rose
+let t_ret = -1
+meas tran t_ret when v(ret)=$&vhalf rise=1
+if t_wl_q > 0 and q0_max < 0.1*vsup
+  let t_wl_q_ns = t_wl_q*1e9
+  echo t_wl_q_ns = $&t_wl_q_ns
+end
+if len_lead > -1e3
+  let len_lead_ns = len_lead*1e9
+  echo len_lead_ns = $&len_lead_ns
+end
+let q0_max_mv = q0_max*1e3
+echo q0_max_mv = $&q0_max_mv
+if t_ret > 0
+  let t_ret_200 = t_ret + 200e-9
+  meas tran rbl_ret find v(xa.rbl) at=$&t_ret_200
+  meas tran q_ret find v(qa) at=$&t_ret_200
+  let rbl_ret_mv = rbl_ret*1e3
+  let q_ret_mv = q_ret*1e3
+  echo rbl_ret_mv = $&rbl_ret_mv
+  echo q_ret_mv = $&q_ret_mv
+end
+.endc
+.end

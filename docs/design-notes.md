@@ -1,0 +1,76 @@
+# Design notes
+
+Each design failure met on the way: what failed, the cause, the fix, and the run that showed it.
+Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, on the date given.
+
+## Hold margin extractor threw away a real lobe at ss_cold (2026-12-23)
+- Failed: `signoff sim signoff/blarik.toml hold_snm --corner ss_cold` printed `snm_mv = 0` for 17 of 50
+  samples while the others gave 225 to 263 mV.
+- Cause: tools/snm.py took any region of the rotated curves that reached the end of the sweep for a tail,
+  not a lobe. At ss_cold the high output at the start of the sweep overshoots the supply by 0.4 uV, which put
+  the stored-0 stable point just past the end of the other curve.
+- Fix: lobes are told from tails by the order of the signs of the curves' separation (the stable points' loop
+  gain is below 1), not by where the region ends. Regression cases: an analytic butterfly lifted by 1 uV, and
+  tests/cases/butterfly_ss_cold.txt (sample 6 of that run, thinned).
+- Shown by: the same command again, 50 of 50 samples valid, worst 224.74 mV.
+
+## Slow sense: 3.13 ns from read wordline to Q at ss -20 C (2026-12-23)
+- Failed: the first read periphery, on 16 cells with the read wordline from a buffer (a standalone ngspice
+  deck at ss -20 C, 0.8 V), gave 3.13 ns against the 4 ns budget with little margin left for the decoder.
+- Cause: the sense tripped only once RBL was near 0.2 V: its output carried the gate of a single 0.15u/2u
+  keeper, and the latch's 0.3u series pull-down needed the sense output near 0.7 V.
+- Fix: the keeper split into a long device with its gate on VSS and a short switch on the sense output; the
+  latch pull-down widened to 0.6u and the output PMOS with it.
+- Shown by: the same deck, 2.63 ns; then `signoff sim signoff/blarik.toml read_access --corner ss_cold --samples 0`
+  with the decoder, t_wl_q_ns = 2.75.
+
+## Precharge fighting a still-open read stack (2026-12-23)
+- Failed: with a fast local precharge gate the precharge turned on 0.7 ns (tt) to 1.2 ns (ss -20 C) before the
+  read wordline fell; the RBL charge per read of 1 was 18.0 fC against 12.8 fC without the overlap, which put
+  the 16 read bitlines at 0.23 pJ a read against their 0.25 pJ budget (standalone ngspice decks).
+- Cause: the row decoder lowers RWL 1.1 ns (tt) to 2 ns (ss) after RWLEN, and LEN, which releases the
+  precharge through the interlock, falls at the same clock edge.
+- Fix: the local precharge gate (NOR3 and inverter) turns the precharge on slowly: its series PMOS are long, so
+  the precharge starts about 1 ns after LEN falls (1.5 ns at ss_cold) and softly.
+- Shown by: `signoff sim signoff/blarik.toml read_access --corner tt --samples 0`, len_lead_ns = 1.04;
+  12.1 fC a read of 1 at tt (standalone deck).
+
+## Read periphery leaking 64 to 109 pA each at 0.6 V, tt (2026-12-23)
+- Failed: the first two cuts of the read periphery leaked 64 to 109 pA each at 0.6 V, tt 27 C: 1.0 to 1.75 nA
+  for 16 columns, a quarter to nearly half of the 4 nA periphery budget (standalone operating points).
+- Cause: a long-L NMOS NAND3 stack (this kit's NMOS leak more at long L), a 1.0u output PMOS, the sense's PMOS
+  stack and the /PRE_N inverter.
+- Fix: the precharge gate as a NOR3 with long-L PMOS; wide PMOS split into 0.15u fingers, which in this kit
+  leak about a third as much per um.
+- Shown by: the same operating points, 21 pA each (0.34 nA for 16) at tt, 4.1 nA each at ff 85 C.
+
+## Collapse window too short at ss -20 C, 0.8 V (2026-12-23)
+- Failed: with about 1.4 ns of CLR the write bitlines went low only about 0.9 ns after CLR rose and WWL about
+  0.9 ns after WP, so CLR ended before the row's supply had collapsed: VDDC fell only to 0.78 V and the cell was
+  written as a plain 6T write (standalone ngspice deck of the write assist, write drivers and one row at ss).
+- Cause: tc was sized on the assist alone; the path through the write driver's gates and the decoder's
+  wordline driver adds about 1 ns at ss -20 C.
+- Fix: tc sized on the whole path: 2.5 ns at ss -20 C (the plan's "tc ~ 1 ns" does not hold there).
+- Shown by: `signoff sim signoff/blarik.toml write_margin --corner ss_cold --samples 0`, wm_mv = 175.8 with
+  CLR covering the collapse by 1.15 ns.
+
+## Restore lead about 1.0 ns at ff 85 C, 1.2 V (2026-12-23)
+- Failed: VDDC was back to 90% of VDD only about 1.0 ns before WWL fell to 50% at ff 85 C, 1.2 V
+  (`--corner ff_hot --at vdd=1.2 --samples 0` on an earlier cut).
+- Cause: plain inverter delay stages shrink 2.6 to 3.3 times from ss -20 C to ff 85 C, and WP ended through the
+  pulse latch's reset, four gates more than FLT.
+- Fix: WP ends on its own timer tap; the restore stage gets an NMOS gate capacitor, which takes charge only above
+  its threshold, so that stage shrinks only about 2.45 times over the corners.
+- Shown by: the same command, restore_lead_ns = 1.17.
+
+## Write-margin bench looping forever (2026-12-23)
+- Failed: the bisection loop of the first write_margin deck never ended (standalone ngspice run).
+- Cause: the loop's variables were made after the first transient and belonged to its plot, which each later run
+  replaced, so the loop's counter was lost each time.
+- Fix: every loop variable is made before the first run.
+- Shown by: `signoff sim signoff/blarik.toml write_margin --corner tt --samples 0`, 40 s.
+
+## Faster stages in the write assist rejected for retention leakage (2026-12-23)
+- Failed: stacking the NMOS of the delay stages' sense inverters cut their leakage 60 times but slowed the stages
+  1.5 times at ss and not at ff, which broke the restore lead at 1.2 V (standalone decks).
+- Fix: kept the single 0.15u/0.6u NMOS; the assist leaks 0.51 nA at 0.6 V tt, inside the periphery budget.

@@ -348,7 +348,7 @@ XCq15 Q15 0 cparasitic c=5f
 .save i(VDD) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xcore.xar.xc0.xb3.q) v(xcore.xar.xc1.xb3.q) v(xcore.xar.xc2.xb3.q) v(xcore.xar.xc3.xb3.q) v(xcore.xar.xc4.xb3.q) v(xcore.xar.xc5.xb3.q) v(xcore.xar.xc6.xb3.q) v(xcore.xar.xc7.xb3.q) v(xcore.xar.xc8.xb3.q) v(xcore.xar.xc9.xb3.q) v(xcore.xar.xc10.xb3.q) v(xcore.xar.xc11.xb3.q) v(xcore.xar.xc12.xb3.q) v(xcore.xar.xc13.xb3.q) v(xcore.xar.xc14.xb3.q) v(xcore.xar.xc15.xb3.q)
 .options klu
 .control
-tran 10p 110n
+tran 0.1n 110n 0 1n
 * idle window 15-35 ns: controls static, clock high (precharge on), scaled to the 60 ns of the accesses
 meas tran qidle integ i(VDD) from=15n to=35n
 meas tran qacc integ i(VDD) from=50n to=110n
@@ -360,10 +360,11 @@ if (qacc < 0) & (qidle < 0)
   echo e_wr_rd_pj = $&e
 end
 * the read word, 2 ns after the read cycle ends, and the written row
-let rdok = 0
-let wrok = 0
 linearize
 let dt = time[1] - time[0]
+let vsup = @vsupref[dc]
+let rdok = 0
+let wrok = 0
 let ix = floor(92e-9 / dt + 0.5)
 let rdok = rdok + (v(q0)[ix] gt vsup/2)
 let wrok = wrok + (v(xcore.xar.xc0.xb3.q)[ix] gt vsup/2)

@@ -195,14 +195,15 @@ class March:
             w(".endc")
             w(".end")
             return "\n".join(L) + "\n"
-        # wordline glitch: each row's WWL and RWL outside the cycles that address that row
+        # wordline glitch: each row's WWL and RWL outside the cycles that address that row; a read wordline
+        # falls through the decoder up to 2 ns after the next rising edge, so each window runs 4 ns past it
         w("let gl = 0")
         w("let m = time * 0")
         for r in range(N):
             wins = []
             for n, c in enumerate(self.cycles):
                 if (c["we"] or c["re"]) and c["a"] == r:
-                    wins.append((self.edge(n), self.edge(n + 1) + 1.0))
+                    wins.append((self.edge(n), self.edge(n + 1) + 4.0))
             mask = " + ".join(f"(time ge {a:.3f}e-9) * (time lt {b:.3f}e-9)" for a, b in wins) or "0"
             w(f"let m = 1 - ({mask})")
             for wl in ("wwl", "rwl"):

@@ -148,6 +148,24 @@ def test_command_line_prints_the_smaller_lobe():
     assert float(figures[0].split("=")[1]) == pytest.approx(157.5, abs=0.5)
 
 
+def test_command_line_names_the_figure():
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "snm.py"), "--name", "snm_awake_mv",
+                           str(CASES / "butterfly_pwl.txt")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert not any(line.startswith("snm_mv") for line in lines)
+    figures = [line for line in lines if line.startswith("snm_awake_mv =")]
+    assert len(figures) == 1
+    assert float(figures[0].split("=")[1]) == pytest.approx(157.5, abs=0.5)
+
+
+def test_command_line_refuses_a_bad_name():
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "snm.py"), "--name", "snm mv",
+                           str(CASES / "butterfly_pwl.txt")], capture_output=True, text=True)
+    assert done.returncode == 2
+    assert "=" not in done.stdout
+
+
 def garbled_in_code():
     pwl = butterfly(PWL_Q, PWL_QB)
     lines = pwl.splitlines()

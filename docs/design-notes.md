@@ -74,3 +74,25 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
 - Failed: stacking the NMOS of the delay stages' sense inverters cut their leakage 60 times but slowed the stages
   1.5 times at ss and not at ff, which broke the restore lead at 1.2 V (standalone decks).
 - Fix: kept the single 0.15u/0.6u NMOS; the assist leaks 0.51 nA at 0.6 V tt, inside the periphery budget.
+
+## Whole-circuit decks ten times slower than they need be (2026-12-23)
+- Failed: march_aid at tt had not finished after 20 minutes (`signoff sim signoff/blarik.toml march_aid --corner tt`),
+  and the energy deck took 11 minutes for 110 ns of the core.
+- Cause: `tran 20p ...` and `tran 10p ...`: ngspice takes the print step as the largest internal step when
+  none is given, so every run was forced through 20 ps (10 ps) steps; and the default sparse solver spent a
+  third of each operating point factoring. A 60 ns slice of march_aid showed the split: 42 s of transient and
+  55 s of operating point with SPARSE, 110 s in all with KLU.
+- Fix: `tran 0.1n TSTOP 0 1n` (0.1 ns print grid for the checks, 1 ns largest step; the time-step control
+  still resolves every edge) and `.options klu`.
+- Shown by: march_aid at tt in 12 minutes (bits_correct = 256) and energy at tt in 78 s (e_wr_rd_pj = 1.43),
+  both `signoff sim ... --corner tt` while three other whole-circuit runs shared the machine. XSPICE
+  devices force trtol to 1, so the marches still take many more time points than a purely analog deck.
+
+## Wordline-glitch measure counted the read wordline's own fall (2026-12-23)
+- Failed: march_aid at tt printed wl_glitch_mv = 814.83 with every bit correct.
+- Cause: the measure masked each row's wordlines only until 1 ns after the next rising edge, but a read
+  wordline falls through the decoder 1.1 ns (tt) to 2 ns (ss -20 C) after RWLEN, which itself follows that
+  edge; the tail of the addressed row's own RWL was taken for a glitch.
+- Fix: each row's window runs 4 ns past the next rising edge (tools/march.py); another row's glitch in that
+  time still counts, since every row has its own windows.
+- Shown by: the same run's saved wordlines measured again with the new windows: 20.8 mV.

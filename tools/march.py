@@ -247,14 +247,18 @@ class March:
         for k, (n, row, word, counted) in enumerate(self.reads):
             ts = self.edge(n + 1) + 2.0
             w(f"let ix = floor({ts:.3f}e-9 / dt + 0.5)")
+            w("let okr = 0")
             for b in range(N):
                 bit = (word >> b) & 1
                 cmp = "gt" if bit else "lt"
                 expr = f"(v(q{b})[ix] {cmp} vh)"
-                if counted:
-                    w(f"let ok = ok + {expr}")
-                if k == self.wake_read:
-                    w(f"let okw = okw + {expr}")
+                w(f"let okr = okr + {expr}")
+            if counted:
+                w("let ok = ok + okr")
+            if k == self.wake_read:
+                w("let okw = okr")
+            # a comment line for the log: which read lost bits (not a figure)
+            w(f'echo "# read {k} at {ts:.1f} ns, row {row}, expected 0x{word:04X}: $&okr of 16 bits correct"')
         w("echo bits_correct = $&ok")
         if self.wake_read is not None:
             w("echo wake_bits = $&okw")

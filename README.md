@@ -52,7 +52,39 @@ Every figure below is from a transistor-level simulation of the schematic (no la
 every corner of the locked limits and is the one that counts. Rows not yet met or not yet built are listed in
 signoff/pending, which CI prints.
 
-RESULTS_TABLE
+| figure | limit | corner | result | source | run |
+|---|---|---|---|---|---|
+| checkerboard, bits correct (write at 0.8 V, 0.5 us at 0.6 V in retention, read, inverse) | 512 | tt | 512 | schematic | `signoff sim signoff/blarik.toml march_cb --corner tt`, 2026-12-23 |
+| the same: row 0 after a wake with CLK high and the inputs parked on a write (wake_bits) | 16 | tt | 16 | schematic | same run |
+| highest unaddressed wordline in the march (wl_glitch_mv) | 80 mV | tt | 21 mV | schematic | same run's saved wordlines, measured with the windows now in tools/march.py (docs/design-notes.md) |
+| written WWL low before the next word on the bitlines (wwl_data_gap_ns) | 1 ns | tt | 4.14 ns | schematic | same run |
+| address-in-data, bits correct | 256 | tt | 256 | schematic | `signoff sim signoff/blarik.toml march_aid --corner tt`, 2026-12-23 |
+| the same: row 0 after a wake with CLK low and the inputs parked on a write | 16 | tt | 16 | schematic | same run |
+| read wordline rise to Q, 0.8 V (t_wl_q_ns) | 8 ns | ss_cold | 2.75 ns | schematic column (not yet drawn) | `signoff sim signoff/blarik.toml read_access --corner ss_cold --samples 0`, 2026-12-23 |
+| the same | 8 ns | tt | 1.36 ns | schematic column | `... read_access --corner tt` |
+| LEN before the local precharge gate, PRE_N fed 300 ps early (len_lead_ns) | 0 ns | tt / ff_hot | 1.04 / 0.71 ns | schematic | read_access runs above |
+| hold SNM at 0.6 V, worst of 50 samples (snm_mv) | 60 mV | tt | 221 mV | schematic | `signoff sim signoff/blarik.toml hold_snm --corner tt`, 2026-12-23 |
+| the same | 60 mV | sf_cold (weakest) | 188 mV | schematic | `... hold_snm --corner sf_cold` |
+| hold SNM at 0.45 V, no mismatch (stretch) | > 0 | tt | 181 mV | schematic | hold_snm run at tt |
+| write margin at 0.8 V, worst of 50 samples, worst pattern (wm_mv) | 100 mV | tt | 232 mV | schematic | `signoff sim signoff/blarik.toml write_margin --corner tt`, 2026-12-23 |
+| the same, no mismatch | 100 mV | ss_cold | 176 mV | schematic | `... write_margin --corner ss_cold --samples 0` |
+| cell supply back before WWL falls (restore_lead_ns) | 1 ns | tt / ss_cold | 1.99 / 2.37 ns | schematic | write_margin runs above |
+| retention current at 0.6 V, clock running (i_ret_na; it also counts the leakage of the bench's 17 output load buffers, which sit on VDD) | 40 nA | tt | 5.5 nA (2.4 nA with the clock stopped) | schematic | `signoff sim signoff/blarik.toml retention --corner tt`, 2026-12-23 |
+| lowest read bitline in retention entered from a read of ones (rbl_ret_min_mv) | 540 mV | tt | 600 mV | schematic | same run |
+| one row write plus one row read at 0.8 V (e_wr_rd_pj) | 2 pJ | tt | 1.43 pJ | schematic | `signoff sim signoff/blarik.toml energy --corner tt`, 2026-12-23 |
+
+The CI sign-off run of 2026-12-23 (`signoff run signoff/blarik.toml`, schematic) gave, over its corners:
+the checkerboard 512 of 512 at tt, ss_cold, sf_cold and ff_hot at 0.8 V and at ff_hot and fs_hot at 1.2 V,
+and 384 of 512 at fs_hot at 0.8 V (a miss, in signoff/pending); wake_bits 16 at every corner; wl_glitch_mv
+17.7 to 38.1; wwl_data_gap_ns 1.82 (ss_cold) to 7.26; read access 0.74 to 2.75 ns (ss_cold), len_lead_ns 0.71
+to 1.50; hold SNM worst of 50 from 188 mV (sf_cold) to 225 mV; march_cb took 29.6 min at tt and 29.8 min at
+ss_cold with eight runs sharing the machine (DR-7's budget is 12 min). Retention at 0.6 V
+(`signoff sim signoff/blarik.toml retention --corner ff_hot,fs_hot`, 2026-12-23) is 1043 nA at ff_hot, over
+the 1 uA limit (in signoff/pending), and 143.5 nA at fs_hot.
+
+Every corner of every row: see the CI log of the latest landing (`signoff run signoff/blarik.toml`), whose
+report lists each row's worst value and corner. The model's rows, the sequencer's bench and flow, the drawn
+column and the planted faults are not built yet (signoff/pending).
 
 ## Use
 

@@ -96,3 +96,24 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
 - Fix: each row's window runs 4 ns past the next rising edge (tools/march.py); another row's glitch in that
   time still counts, since every row has its own windows.
 - Shown by: the same run's saved wordlines measured again with the new windows: 20.8 mV.
+
+## Checkerboard misses 128 bits at fs_hot, 0.8 V (2026-12-23, open)
+- Failed: in the CI sign-off run of 2026-12-23, march_cb at fs_hot (fast NMOS, slow PMOS, 85 C) at 0.8 V gave
+  bits_correct = 384 of 512 and printed no wwl_data_gap_ns; the row read right after the wake was whole
+  (wake_bits = 16). Every other corner gave 512: tt, ss_cold, sf_cold and ff_hot at 0.8 V, and ff_hot and
+  fs_hot at 1.2 V. The write-margin bench at fs_hot, 0.8 V, with the same write path writes with 281 mV of
+  margin (no mismatch).
+- Cause: not found yet. The march decks now print, for each read, how many of its 16 bits were right, so
+  the failing reads and rows show in the log; a rerun at fs_hot with the waveforms saved was started.
+- Status: signoff/pending (blarik:spec:checkerboard, blarik:spec:wwl_data_gap).
+
+## Retention current 1043 nA at ff_hot against 1 uA (2026-12-23, open)
+- Failed: `signoff sim signoff/blarik.toml retention --corner ff_hot,fs_hot`: i_ret_na = 1043.4 at ff_hot
+  (143.5 at fs_hot; 5.5 at tt).
+- Cause, by estimate from the cells' leakage at 0.6 V, 85 C (not yet split by simulation): the cells about
+  200 nA, the read periphery 66 nA, the write assist 50 nA; most of the rest is in the kit's buffers on VDD,
+  the sequencer's output buffers (buf_1 to buf_4, minimum-length, wide) and the bench's 17 output load buffers,
+  which the bench wrongly counts.
+- Fix planned: move the bench's output loads off VDD; stacked or long-L PMOS drivers for the sequencer's
+  outputs, which idle in retention.
+- Status: signoff/pending (blarik:spec:retention_current_max).

@@ -75,7 +75,9 @@ signoff/pending, which CI prints.
 
 The CI sign-off run of 2026-12-23 (`signoff run signoff/blarik.toml`, schematic) gave, over its corners:
 the checkerboard 512 of 512 at tt, ss_cold, sf_cold and ff_hot at 0.8 V and at ff_hot and fs_hot at 1.2 V,
-and 384 of 512 at fs_hot at 0.8 V (a miss, in signoff/pending); wake_bits 16 at every corner; wl_glitch_mv
+and at fs_hot at 0.8 V 384 of 512, from a run that ngspice stopped at 1.426 us (timestep too small at the
+clock pin) and whose later reads the deck still counted: not yet a figure of the circuit (signoff/pending,
+docs/design-notes.md); wake_bits 16 at every corner; wl_glitch_mv
 17.7 to 38.1; wwl_data_gap_ns 1.82 (ss_cold) to 7.26; read access 0.74 to 2.75 ns (ss_cold), len_lead_ns 0.71
 to 1.50; hold SNM worst of 50 from 188 mV (sf_cold) to 225 mV; march_cb took 29.6 min at tt and 29.8 min at
 ss_cold with eight runs sharing the machine (DR-7's budget is 12 min). Retention at 0.6 V

@@ -97,15 +97,22 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   time still counts, since every row has its own windows.
 - Shown by: the same run's saved wordlines measured again with the new windows: 20.8 mV.
 
-## Checkerboard misses 128 bits at fs_hot, 0.8 V (2026-12-23, open)
+## Checkerboard at fs_hot, 0.8 V: the simulation stopped and the bench counted the rest (2026-12-23, open)
 - Failed: in the CI sign-off run of 2026-12-23, march_cb at fs_hot (fast NMOS, slow PMOS, 85 C) at 0.8 V gave
-  bits_correct = 384 of 512 and printed no wwl_data_gap_ns; the row read right after the wake was whole
-  (wake_bits = 16). Every other corner gave 512: tt, ss_cold, sf_cold and ff_hot at 0.8 V, and ff_hot and
-  fs_hot at 1.2 V. The write-margin bench at fs_hot, 0.8 V, with the same write path writes with 281 mV of
-  margin (no mismatch).
-- Cause: not found yet. The march decks now print, for each read, how many of its 16 bits were right, so
-  the failing reads and rows show in the log; a rerun at fs_hot with the waveforms saved was started.
-- Status: signoff/pending (blarik:spec:checkerboard, blarik:spec:wwl_data_gap).
+  bits_correct = 384 of 512 and printed no wwl_data_gap_ns; every other corner gave 512: tt, ss_cold, sf_cold
+  and ff_hot at 0.8 V, and ff_hot and fs_hot at 1.2 V.
+- Cause, from a rerun with the per-read counts (`signoff sim signoff/blarik.toml march_cb --corner fs_hot
+  --at vdd=0.8`, 2026-12-23): ngspice stopped the transient at 1.426 us, "Timestep too small ... trouble with
+  node clk", in the inverse-write phase. The first 16 reads (after retention) were all right, 16 of 16 bits
+  each; the 16 reads after the stop were counted from samples past the end of the data, 8 of 16 each (the
+  bits expected low). So no bit was seen to fail: the circuit's function at this corner is not yet known.
+  Two faults: a convergence failure at the bench's clock pin, and a bench that counts reads it never simulated.
+  signoff voids a run that ngspice reports an error in, so this run gives no value to any of its rows
+  (checkerboard, wl_glitch, wwl_data_gap, wake_clock_high at fs_hot, 0.8 V); all four stand in signoff/pending.
+- Fix planned: the decks check that the transient reached its end before printing any figure (a run that
+  stops prints nothing); the clock pin's convergence (method=gear, which the kit's notes name for this, or
+  the clock source's edge) to be tried at fs_hot.
+- Status: signoff/pending (blarik:spec:checkerboard, wl_glitch, wwl_data_gap, wake_clock_high).
 
 ## Retention current 1043 nA at ff_hot against 1 uA (2026-12-23, open)
 - Failed: `signoff sim signoff/blarik.toml retention --corner ff_hot,fs_hot`: i_ret_na = 1043.4 at ff_hot
@@ -116,4 +123,14 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   which the bench wrongly counts.
 - Fix planned: move the bench's output loads off VDD; stacked or long-L PMOS drivers for the sequencer's
   outputs, which idle in retention.
+- Status: signoff/pending (blarik:spec:retention_current_max).
+
+## Retention bench not settled at sf_cold (2026-12-23, open)
+- Failed: in the CI sign-off run of 2026-12-23 the retention bench at sf_cold printed no i_ret_na: the supply
+  current averaged over its windows was +14.7 nA (clock stopped) and +9.7 nA (running), flowing back into VDD.
+- Cause: 400 ns after VDD ramps from 0.8 V to 0.6 V, nodes that only leakage discharges (at -20 C, a few pA)
+  are still falling and return their charge to the supply; the deck prints a current only when it flows out
+  of VDD, so it printed nothing, as a failed measure should.
+- Fix planned: settle long enough at the cold corners (or start the retention windows from a .ic state at
+  0.6 V, as the plan's retention bench does) before the current is averaged.
 - Status: signoff/pending (blarik:spec:retention_current_max).

@@ -73,16 +73,16 @@ signoff/pending, which CI prints.
 | lowest read bitline in retention entered from a read of ones (rbl_ret_min_mv) | 540 mV | tt | 600 mV | schematic | same run |
 | one row write plus one row read at 0.8 V (e_wr_rd_pj) | 2 pJ | tt | 1.43 pJ | schematic | `signoff sim signoff/blarik.toml energy --corner tt`, 2026-12-23 |
 
-The CI sign-off run of 2026-12-23 (`signoff run signoff/blarik.toml`, schematic) gave, over its corners:
-the checkerboard 512 of 512 at tt, ss_cold, sf_cold and ff_hot at 0.8 V and at ff_hot and fs_hot at 1.2 V,
-and at fs_hot at 0.8 V 384 of 512, from a run that ngspice stopped at 1.426 us (timestep too small at the
-clock pin) and whose later reads the deck still counted: not yet a figure of the circuit (signoff/pending,
-docs/design-notes.md); wake_bits 16 at every corner; wl_glitch_mv
-17.7 to 38.1; wwl_data_gap_ns 1.82 (ss_cold) to 7.26; read access 0.74 to 2.75 ns (ss_cold), len_lead_ns 0.71
-to 1.50; hold SNM worst of 50 from 188 mV (sf_cold) to 225 mV; march_cb took 29.6 min at tt and 29.8 min at
-ss_cold with eight runs sharing the machine (DR-7's budget is 12 min). Retention at 0.6 V
-(`signoff sim signoff/blarik.toml retention --corner ff_hot,fs_hot`, 2026-12-23) is 1043 nA at ff_hot, over
-the 1 uA limit (in signoff/pending), and 143.5 nA at fs_hot.
+The CI sign-off run of 2026-12-23 (`bash .ci/run` on a clean clone, `signoff run signoff/blarik.toml`,
+schematic) gave, over its corners: the checkerboard 512 of 512 at tt, ss_cold, sf_cold and ff_hot at 0.8 V and
+at ff_hot and fs_hot at 1.2 V; at fs_hot at 0.8 V ngspice stopped the march at 1.426 us (timestep too small at
+the clock pin), so that run gives no value (signoff/pending, docs/design-notes.md); wake_bits 16 wherever the
+march finished; wl_glitch_mv 17.7 to 38.1; wwl_data_gap_ns 1.82 (ss_cold) to 7.26; read access 0.74 to 2.75 ns
+(ss_cold); len_lead_ns 0.71 to 1.50; hold SNM worst of 50 from 188 mV (sf_cold) to 225 mV; write margin worst of
+50 from 148 mV (ss_cold) to 330 mV (ff_hot); retention current at 0.6 V 0.61 nA (ss_cold) to 143.5 nA (fs_hot) and 1043 nA at ff_hot, over
+the 1 uA limit (signoff/pending), with no value at sf_cold, where the bench had not settled. march_cb took
+27.8 min at tt and 27.6 min at ss_cold with eight runs sharing the machine (DR-7's budget is 12 min); the
+whole CI run took 51 minutes.
 
 Every corner of every row: see the CI log of the latest landing (`signoff run signoff/blarik.toml`), whose
 report lists each row's worst value and corner. The model's rows, the sequencer's bench and flow, the drawn

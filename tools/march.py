@@ -78,13 +78,13 @@ class March:
         names = []
         for name, a, b in self.windows:
             w(f"meas tran {name} avg i(VDD) from={a:.3f}n to={b:.3f}n")
-            w(f"if {name} < 0")
+            w(f"if done & ({name} < 0)")
             w(f"  let {name}_na = -{name} * 1e9")
             w(f"  echo {name}_na = $&{name}_na")
             w("end")
             names.append(name)
         cond = " & ".join(f"({n} < 0)" for n in names)
-        w(f"if {cond}")
+        w(f"if done & {cond}")
         w("  let iret = 0")
         for n in names:
             w(f"  let iret = max(iret, -{n} * 1e9)")
@@ -100,7 +100,9 @@ class March:
             w("  let rmin = r1")
             w("end")
         w("let rminmv = rmin * 1000")
-        w("echo rbl_ret_min_mv = $&rminmv")
+        w("if done")
+        w("  echo rbl_ret_min_mv = $&rminmv")
+        w("end")
 
     def clock(self, tend):
         """The clock source: 50% duty, rising edges at the cycle edges, low inside every gap."""
@@ -190,6 +192,10 @@ class March:
         w("let vsup = @vsupref[dc]")
         w("let vh = vsup / 2")
         w("let wth = 0.1 * vsup")
+        # a transient that ngspice stopped early gives no figure: every echo of a figure waits on this flag
+        w("let tlast = time[length(time) - 1]")
+        w(f"let done = tlast ge {tend - 1.0:.3f}e-9")
+        w('echo "# transient ended at $&tlast s"')
         if self.windows:
             self.current_checks(w)
             w(".endc")
@@ -212,7 +218,9 @@ class March:
                 w("  let gl = g1")
                 w("end")
         w("let glmv = gl * 1000")
-        w("echo wl_glitch_mv = $&glmv")
+        w("if done")
+        w("  echo wl_glitch_mv = $&glmv")
+        w("end")
         # written row's WWL low before the next change on the bitlines (consecutive writes only)
         pairs = [(a, b) for a, b in zip(self.writes, self.writes[1:]) if b[0] == a[0] + 1]
         if pairs:
@@ -233,13 +241,15 @@ class March:
                 w("end")
                 w("let twl = -1")
                 w("let tbl = -1")
-            w(f"if ngap = {len(pairs)}")
+            w(f"if done & (ngap = {len(pairs)})")
             w("  echo wwl_data_gap_ns = $&gap")
             w("end")
         w("linearize")  # uniform time grid for indexed sampling; a new plot, so the levels are taken again
         w("let dt = time[1] - time[0]")
         w("let vsup = @vsupref[dc]")
         w("let vh = vsup / 2")
+        w("let tlast = time[length(time) - 1]")
+        w(f"let done = tlast ge {tend - 1.0:.3f}e-9")
         # bit checks
         w("let ok = 0")
         w("let okw = 0")
@@ -259,9 +269,11 @@ class March:
                 w("let okw = okr")
             # a comment line for the log: which read lost bits (not a figure)
             w(f'echo "# read {k} at {ts:.1f} ns, row {row}, expected 0x{word:04X}: $&okr of 16 bits correct"')
-        w("echo bits_correct = $&ok")
+        w("if done")
+        w("  echo bits_correct = $&ok")
         if self.wake_read is not None:
-            w("echo wake_bits = $&okw")
+            w("  echo wake_bits = $&okw")
+        w("end")
         w(".endc")
         w(".end")
         return "\n".join(L) + "\n"

@@ -109,9 +109,11 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   Two faults: a convergence failure at the bench's clock pin, and a bench that counts reads it never simulated.
   signoff voids a run that ngspice reports an error in, so this run gives no value to any of its rows
   (checkerboard, wl_glitch, wwl_data_gap, wake_clock_high at fs_hot, 0.8 V); all four stand in signoff/pending.
-- Fix planned: the decks check that the transient reached its end before printing any figure (a run that
-  stops prints nothing); the clock pin's convergence (method=gear, which the kit's notes name for this, or
-  the clock source's edge) to be tried at fs_hot.
+- Fix: the decks written by tools/march.py now print no figure unless the transient reached within 1 ns of its
+  end (the time of the last point is also written to the log); shown by march_aid and retention at tt, which
+  still print every figure (`signoff sim signoff/blarik.toml march_aid --corner tt`, and retention, 2026-12-23).
+- Still open: the clock pin's convergence at fs_hot (method=gear, which the kit's notes name for this, or the
+  clock source's edge) is to be tried there.
 - Status: signoff/pending (blarik:spec:checkerboard, wl_glitch, wwl_data_gap, wake_clock_high).
 
 ## Retention current 1043 nA at ff_hot against 1 uA (2026-12-23, open)

@@ -1,39 +1,84 @@
-# Blarik: build, benches and tests. The sign-off itself is the machine's `signoff` command.
+# Blarik build, benches and tests
 CONFIG  := signoff/blarik.toml
 PYTHON  ?= python3
 CORNER  ?= tt
+VDD     ?= 0.8
 
-.PHONY: all rtl benches check-benches march test signoff pending clean
+# ret_window: RET offsets in ns from the rising edge that registers the write, 0.5 ns steps near each edge
+RET_OFFSETS := -2,-1.5,-1,-0.5,0,0.5,1,1.5,2,4,6,8,8.5,9,9.5,10,10.5,11,11.5,12,14,16,18,18.5,19,19.5,20
 
-all: rtl
+.PHONY: all rtl seq benches check-benches march test signoff pending ret_window idle_hold crossings layout-rules clean
 
-# the sequencer compiled for ngspice's d_cosim (Icarus); every whole-circuit deck loads it
+all: rtl seq
+
+# the sequencer compiled for ngspice's d_cosim (Icarus), for the marches and sweeps
 rtl: build/rtl/seq.vvp
 build/rtl/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ rtl/seq_cosim.sv rtl/seq.sv
 
-# the whole-circuit decks are written by tools/march.py
+# sequencer in the kit's standard cells, for every whole-circuit deck
+seq: build/seq/seq_gates.spice
+build/seq/seq_gates.spice: rtl/seq.sv tools/seq_netlist.py
+	$(PYTHON) tools/seq_netlist.py $@
+
+# whole-circuit decks, written by tools/march.py
 benches:
 	$(PYTHON) tools/march.py
 
 check-benches:
 	$(PYTHON) tools/march.py --check
 
-# the main job: the checkerboard march on the whole circuit at one corner; prints bits_correct of 512
-march: rtl
-	signoff sim $(CONFIG) march_cb --corner $(CORNER)
+# checkerboard march on the whole circuit at one corner; prints bits_correct of 512
+march: rtl layout
+	signoff sim $(CONFIG) march_cb --corner $(CORNER) --at vdd=$(VDD)
 
-# the project's own tests: the margin extractor, the sequencer's synthesis check, the generated decks
-test: rtl check-benches
-	$(PYTHON) -m pytest -q tests
+# the project's tests
+test: rtl seq check-benches
+	$(PYTHON) -m pytest -v tests
 
-# every check of the configuration; the last line is the verdict (only SIGNOFF PASS is signed off)
-signoff: rtl
+# the project's own measure of LU.b and the wide-line space on the drawn column
+layout-rules:
+	$(PYTHON) tools/layout_rules.py build/layout/column.gds column
+
+# every check of the configuration; the last line is the verdict
+signoff: rtl seq layout
 	signoff run $(CONFIG)
 
 pending:
 	@cat signoff/pending
+
+.PHONY: layout layout-png
+
+# the drawn column (klayout.db script on IHP's PCells); signoff/column.toml judges it
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/column.py
+
+# the picture of the column's layout in doc/
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/column_png.py
+
+# RET swept across a write cycle at the slow cold and fast hot corners, recorded in doc/ret_window.md
+ret_window: rtl layout
+	signoff sim $(CONFIG) ret_window --corner ss_cold --at tret=$(RET_OFFSETS) --out build/ret_window/ss_cold
+	signoff sim $(CONFIG) ret_window --corner ff_hot --at tret=$(RET_OFFSETS) --at vdd=0.8,1.2 --out build/ret_window/ff_hot
+	$(PYTHON) tools/sweeps.py ret_window build/ret_window/ss_cold build/ret_window/ff_hot > doc/ret_window.md
+
+# an awake idle memory for 20 us at the fast hot corner, clock running and stopped, recorded in doc/idle_hold.md
+idle_hold: rtl layout
+	signoff sim $(CONFIG) idle_hold --corner ff_hot --at clock=0,1 --at vdd=0.8 --out build/idle_hold
+	$(PYTHON) tools/sweeps.py idle_hold build/idle_hold > doc/idle_hold.md
+
+# each block's shortest bench at the crossings of process, temperature and supply, and of wire
+# capacitance against the transistors (sweeps/crossings.toml), recorded in doc/crossings.md
+CROSS_BENCHES := hold_snm write_margin read_access pwrctl
+crossings: rtl seq layout
+	rm -rf build/crossings
+	signoff sim $(CONFIG) $(CROSS_BENCHES) --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 \
+	  --at temp=-20,85 --at vdd=0.8,1.2 --out build/crossings/process
+	signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --samples 0 \
+	  --corner ss_wire_light,ff_wire_heavy,sf_wire_light,fs_wire_heavy --out build/crossings/wire
+	$(PYTHON) tools/sweeps.py crossings build/crossings/process build/crossings/wire > doc/crossings.md
 
 clean:
 	rm -rf build

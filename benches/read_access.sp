@@ -1,26 +1,8 @@
-* Blarik read_access: read wordline rise to Q, with the worst data on the other 15 cells
-* Two columns of the array share one row decoder, as two of the sixteen columns do:
-*   column xa (column 0) holds 1 in the read row 10 and 0 in the other 15 rows: RBL must fall
-*   alone, against the keeper; t_wl_q_ns = RWL10 (at the cells) rising through 50% to Q rising
-*   through 50%.
-*   column xb (column 1) holds 0 in row 10 and 1 in the other 15 rows: their leakage pulls on
-*   RBL and Q must stay below 10% of vdd the whole run; if it does not, t_wl_q_ns is not printed.
-* The other 14 columns of row 10 are its read-wordline load: 14 bit cells holding 1 (the read
-* stack's gate then sees its full channel) with their RBL at the precharged level, plus the row
-* wire. Rows whose header sits in the other 14 columns get that header here, driven from HFLT.
-* Sequence as the sequencer gives it, period 20 ns, clock high first:
-*   0 ns     clock high: PRE_N low, every RBL precharged; address 10 decoded
-*   10 ns    falling edge: PRE_N high; RWLEN and LEN high: RWL10 rises, Q follows the sense
-*   19.7 ns  PRE_N falls 300 ps before LEN at the inputs: the interlock in each rdper holds the
-*            precharge off until its local LEN has fallen; len_lead_ns is measured in xa from
-*            LEN falling through 50% to the local precharge gate pcg falling through 50%
-*   20 ns    rising edge: LEN and RWLEN fall; precharge
-*   30 ns    falling edge: the same read again (xa discharges RBL, its sense output is high)
-*   35 ns    RET rises with the clock low; the sequencer's reset takes LEN and RWLEN low 1 ns
-*            later and leaves PRE_N high. The keeper alone must bring xa's RBL back to vdd:
-*            rbl_ret_mv is xa's RBL 200 ns after RET, and q_ret_mv its Q (the latch must keep the 1).
-* Every input comes through a kit buffer (sg13g2_buf_1) on VDD with 150 ps edges at its input;
-* each Q drives the input of a sg13g2_buf_1 and 3 fF of wire.
+* read_access: read wordline rise to Q on the column, worst data on the other 15 cells
+* Column xa holds 1 in row 10 only (RBL falls alone against the keeper); column xb holds 0 in row 10 and 1
+* elsewhere (their leakage pulls on its RBL, and its Q must stay below 10% of vdd or no time is printed).
+* Reads of row 10 at the falling edges at 10 and 30 ns; PRE_N reaches the column 300 ps before LEN falls at
+* 20 ns, and len_lead_ns is LEN falling to xa's local precharge gate falling.
 
 * the kit's standard cells: signoff drops this line and supplies sg13g2_buf_1 itself; run by hand,
 * the kit's .spiceinit finds the file on its source path
@@ -33,7 +15,7 @@ vvdd vdd 0 {vdd}
 vpre  pre_s  0 pwl(0 0 10n 0 '10n+tr' {vdd} 19.7n {vdd} '19.7n+tr' 0 30n 0 '30n+tr' {vdd})
 vlen  len_s  0 pwl(0 0 10n 0 '10n+tr' {vdd} 20n {vdd} '20n+tr' 0 30n 0 '30n+tr' {vdd} 36n {vdd} '36n+tr' 0)
 vrwle rwle_s 0 pwl(0 0 10n 0 '10n+tr' {vdd} 20n {vdd} '20n+tr' 0 30n 0 '30n+tr' {vdd} 36n {vdd} '36n+tr' 0)
-vret  ret_s  0 pwl(0 0 35n 0 '35n+tr' {vdd})
+vret  ret_s  0 0
 * address 10 = AQ3 AQ2 AQ1 AQ0 = 1 0 1 0; write controls and data rest low
 vhi   hi_s   0 {vdd}
 vlo   lo_s   0 0
@@ -53,22 +35,25 @@ xbd    d     lo_s   vdd 0 sg13g2_buf_1
 xbwen  wen   lo_s   vdd 0 sg13g2_buf_1
 xbclr  clr   lo_s   vdd 0 sg13g2_buf_1
 
+* ---- retention controller and switch: VDDP of the periphery ----
+xpc ret iso vddp vdd 0 pwrctl
+
 * ---- row decoder ----
-xdec aq0 aq1 aq2 aq3 rwlen wp flt ret
+xdec aq0 aq1 aq2 aq3 rwlen wp flt ret iso
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + hflt0 hflt1 hflt2 hflt3 hflt4 hflt5 hflt6 hflt7 hflt8 hflt9 hflt10 hflt11 hflt12 hflt13 hflt14 hflt15
-+ vdd 0 rowdec
++ vddp 0 rowdec
 
 * ---- the two judged columns: xa is column 0 (its header serves row 0), xb column 1 ----
 xa wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vddc0 vddc1 vddc2 vddc3 vddc4 vddc5 vddc6 vddc7 vddc8 vddc9 vddc10 vddc11 vddc12 vddc13 vddc14 vddc15
-+ hflt0 vddc0 d wen clr pre_n len ret qa vdd 0 column
++ hflt0 vddc0 d wen clr iso pre_n len ret qa vddp vdd 0 column
 xb wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vddc0 vddc1 vddc2 vddc3 vddc4 vddc5 vddc6 vddc7 vddc8 vddc9 vddc10 vddc11 vddc12 vddc13 vddc14 vddc15
-+ hflt1 vddc1 d wen clr pre_n len ret qb vdd 0 column
++ hflt1 vddc1 d wen clr iso pre_n len ret qb vddp vdd 0 column
 
 * ---- Q loads: a kit buffer input and 3 fF of wire each ----
 xqa qa_o qa vdd 0 sg13g2_buf_1
@@ -144,39 +129,36 @@ xl14 0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
 xl15 0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
 
 * ---- start states: column xa holds 1 in row 10 only, column xb 0 in row 10 only ----
-.ic v(xa.xb0.q)=0 v(xa.xb0.qb)={vdd} v(xa.xb1.q)=0 v(xa.xb1.qb)={vdd} v(xa.xb2.q)=0 v(xa.xb2.qb)={vdd} v(xa.xb3.q)=0 v(xa.xb3.qb)={vdd}
-.ic v(xa.xb4.q)=0 v(xa.xb4.qb)={vdd} v(xa.xb5.q)=0 v(xa.xb5.qb)={vdd} v(xa.xb6.q)=0 v(xa.xb6.qb)={vdd} v(xa.xb7.q)=0 v(xa.xb7.qb)={vdd}
-.ic v(xa.xb8.q)=0 v(xa.xb8.qb)={vdd} v(xa.xb9.q)=0 v(xa.xb9.qb)={vdd} v(xa.xb10.q)={vdd} v(xa.xb10.qb)=0 v(xa.xb11.q)=0 v(xa.xb11.qb)={vdd}
-.ic v(xa.xb12.q)=0 v(xa.xb12.qb)={vdd} v(xa.xb13.q)=0 v(xa.xb13.qb)={vdd} v(xa.xb14.q)=0 v(xa.xb14.qb)={vdd} v(xa.xb15.q)=0 v(xa.xb15.qb)={vdd}
-.ic v(xb.xb0.q)={vdd} v(xb.xb0.qb)=0 v(xb.xb1.q)={vdd} v(xb.xb1.qb)=0 v(xb.xb2.q)={vdd} v(xb.xb2.qb)=0 v(xb.xb3.q)={vdd} v(xb.xb3.qb)=0
-.ic v(xb.xb4.q)={vdd} v(xb.xb4.qb)=0 v(xb.xb5.q)={vdd} v(xb.xb5.qb)=0 v(xb.xb6.q)={vdd} v(xb.xb6.qb)=0 v(xb.xb7.q)={vdd} v(xb.xb7.qb)=0
-.ic v(xb.xb8.q)={vdd} v(xb.xb8.qb)=0 v(xb.xb9.q)={vdd} v(xb.xb9.qb)=0 v(xb.xb10.q)=0 v(xb.xb10.qb)={vdd} v(xb.xb11.q)={vdd} v(xb.xb11.qb)=0
-.ic v(xb.xb12.q)={vdd} v(xb.xb12.qb)=0 v(xb.xb13.q)={vdd} v(xb.xb13.qb)=0 v(xb.xb14.q)={vdd} v(xb.xb14.qb)=0 v(xb.xb15.q)={vdd} v(xb.xb15.qb)=0
+.ic v(xa.xb0_q)=0 v(xa.xb0_qb)={vdd} v(xa.xb1_q)=0 v(xa.xb1_qb)={vdd} v(xa.xb2_q)=0 v(xa.xb2_qb)={vdd} v(xa.xb3_q)=0 v(xa.xb3_qb)={vdd}
+.ic v(xa.xb4_q)=0 v(xa.xb4_qb)={vdd} v(xa.xb5_q)=0 v(xa.xb5_qb)={vdd} v(xa.xb6_q)=0 v(xa.xb6_qb)={vdd} v(xa.xb7_q)=0 v(xa.xb7_qb)={vdd}
+.ic v(xa.xb8_q)=0 v(xa.xb8_qb)={vdd} v(xa.xb9_q)=0 v(xa.xb9_qb)={vdd} v(xa.xb10_q)={vdd} v(xa.xb10_qb)=0 v(xa.xb11_q)=0 v(xa.xb11_qb)={vdd}
+.ic v(xa.xb12_q)=0 v(xa.xb12_qb)={vdd} v(xa.xb13_q)=0 v(xa.xb13_qb)={vdd} v(xa.xb14_q)=0 v(xa.xb14_qb)={vdd} v(xa.xb15_q)=0 v(xa.xb15_qb)={vdd}
+.ic v(xb.xb0_q)={vdd} v(xb.xb0_qb)=0 v(xb.xb1_q)={vdd} v(xb.xb1_qb)=0 v(xb.xb2_q)={vdd} v(xb.xb2_qb)=0 v(xb.xb3_q)={vdd} v(xb.xb3_qb)=0
+.ic v(xb.xb4_q)={vdd} v(xb.xb4_qb)=0 v(xb.xb5_q)={vdd} v(xb.xb5_qb)=0 v(xb.xb6_q)={vdd} v(xb.xb6_qb)=0 v(xb.xb7_q)={vdd} v(xb.xb7_qb)=0
+.ic v(xb.xb8_q)={vdd} v(xb.xb8_qb)=0 v(xb.xb9_q)={vdd} v(xb.xb9_qb)=0 v(xb.xb10_q)=0 v(xb.xb10_qb)={vdd} v(xb.xb11_q)={vdd} v(xb.xb11_qb)=0
+.ic v(xb.xb12_q)={vdd} v(xb.xb12_qb)=0 v(xb.xb13_q)={vdd} v(xb.xb13_qb)=0 v(xb.xb14_q)={vdd} v(xb.xb14_qb)=0 v(xb.xb15_q)={vdd} v(xb.xb15_qb)=0
 .ic v(xl2.q)={vdd} v(xl2.qb)=0 v(xl3.q)={vdd} v(xl3.qb)=0 v(xl4.q)={vdd} v(xl4.qb)=0 v(xl5.q)={vdd} v(xl5.qb)=0
 .ic v(xl6.q)={vdd} v(xl6.qb)=0 v(xl7.q)={vdd} v(xl7.qb)=0 v(xl8.q)={vdd} v(xl8.qb)=0 v(xl9.q)={vdd} v(xl9.qb)=0
 .ic v(xl10.q)={vdd} v(xl10.qb)=0 v(xl11.q)={vdd} v(xl11.qb)=0 v(xl12.q)={vdd} v(xl12.qb)=0 v(xl13.q)={vdd} v(xl13.qb)=0
 .ic v(xl14.q)={vdd} v(xl14.qb)=0 v(xl15.q)={vdd} v(xl15.qb)=0
 * both latches start with Q low
-.ic v(xa.xrd.qb)={vdd} v(qa)=0 v(xb.xrd.qb)={vdd} v(qb)=0
+.ic v(xa.xrd_qb)={vdd} v(qa)=0 v(xb.xrd_qb)={vdd} v(qb)=0
 
-.save v(vdd) v(rwl10) v(qa) v(qb) v(len) v(ret) v(xa.rbl) v(xa.xrd.pcg)
+.save v(vdd) v(rwl10) v(qa) v(qb) v(len) v(ret) v(xa.rbl) v(xa.xrd_pcg)
 
 .control
-tran 10p 250n 0 100p
+tran 10p 40n 0 100p
 * half the supply, the 50% level of every timing measure
 let vsup = v(vdd)[0]
 let vhalf = 0.5*vsup
-* the 0-read: Q of xb below 10% of vdd through both reads and the retention that follows
-meas tran q0_max max v(qb) from=1n to=250n
+* the 0-read: Q of xb below 10% of vdd through both reads
+meas tran q0_max max v(qb) from=1n to=40n
 * the 1-read of xa
 let t_wl_q = -1
 meas tran t_wl_q trig v(rwl10) val=$&vhalf rise=1 targ v(qa) val=$&vhalf rise=1
 * interlock: local LEN falling to the local precharge gate falling, at the first rising edge
 let len_lead = -1e3
-meas tran len_lead trig v(len) val=$&vhalf fall=1 td=15n targ v(xa.xrd.pcg) val=$&vhalf fall=1 td=15n
-* retention entered after a read of 1: RBL and Q of xa 200 ns after RET rose
-let t_ret = -1
-meas tran t_ret when v(ret)=$&vhalf rise=1
+meas tran len_lead trig v(len) val=$&vhalf fall=1 td=15n targ v(xa.xrd_pcg) val=$&vhalf fall=1 td=15n
 if t_wl_q > 0 and q0_max < 0.1*vsup
   let t_wl_q_ns = t_wl_q*1e9
   echo t_wl_q_ns = $&t_wl_q_ns
@@ -187,14 +169,5 @@ if len_lead > -1e3
 end
 let q0_max_mv = q0_max*1e3
 echo q0_max_mv = $&q0_max_mv
-if t_ret > 0
-  let t_ret_200 = t_ret + 200e-9
-  meas tran rbl_ret find v(xa.rbl) at=$&t_ret_200
-  meas tran q_ret find v(qa) at=$&t_ret_200
-  let rbl_ret_mv = rbl_ret*1e3
-  let q_ret_mv = q_ret*1e3
-  echo rbl_ret_mv = $&rbl_ret_mv
-  echo q_ret_mv = $&q_ret_mv
-end
 .endc
 .end

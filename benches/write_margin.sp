@@ -1,66 +1,32 @@
-* Blarik write margin: one judged cell written through the real row write path
-*
-* The row: the judged cell xc0 and 15 load cells xc1..xc15 (each its own instance, so each draws
-* its own mismatch), one header on the row's cell supply VDDC, one write driver per column, the
-* write assist driving CLR, FLT and WP, and the row decoder's row gates and drivers for this row:
-* WWL = WP.sel through a NAND3 and the word line driver inverter (NMOS 0.5u, PMOS 1.0u) on its
-* own supply VWL = vdd - drop; HFLT = FLT.sel through a NAND3 and the header driver (NMOS 0.3u,
-* PMOS 0.6u) on VDD. The other 15 cells of each column and the bitline wire are about 10 fF a
-* bitline; WP and FLT also drive the other 15 row gates and about 40 um of wire (25 fF each);
-* CLR drives the 16 drivers and about 30 fF of wire.
-* Inputs come through kit buffers from 150 ps edges; WWLEN is high for T/2 = 10 ns.
-*
-* Patterns, each from the start word set by .ic (0x0000: Q low in every cell):
-*   T1: 0x0000 -> 0x0001              one-flip, the judged cell 0 -> 1, 15 cells keep 0
-*   T2: 0x0000 -> 0xFFFF -> 0xFFFE    all-flip, then one-flip of the other polarity (1 -> 0,
-*                                     15 cells keep 1), two write cycles 20 ns apart
-* A write is done when, 1.2 ns after the row's WWL has fallen to 50%, the judged cell holds the
-* new value within 10% of the rails (Q and QB) and every load cell holds what it should (Q on the
-* right side of vdd/2); in T2 the first word is checked the same way at 20.5 ns.
-* The drop of VWL below vdd is bisected by alter on VWL between transient runs, without reset,
-* so the sample's mismatch draw stays (DR-8): 6 steps of T2 on [0, vdd - 0.35 V], then T1 at
-* the largest passing drop, and 6 steps of T1 below it only where T1 fails there. The result is
-* the smallest of the patterns' largest passing drops (DR-2), to about 7 mV. A T2 run whose
-* first word failed stops at 20.5 ns (a stop condition) instead of writing the second word;
-* ngspice warns that the matching time breakpoint lies before the end of the previous run and
-* drops it, but the stop condition itself acts ('condition met' in the log).
-*
-* Figures (the first run, T2 at drop 0, times at 50% of vdd unless said):
-*   wm_mv            smallest largest passing drop over the patterns, mV
-*   tf_ns            FLT width;  tw_ns  WP width;  tc_ns  CLR width
-*   wwl_end_ns       WWLEN rise to the row's WWL fall (the write's end against T/2, DR-1)
-*   t_collapse_ns    collapse time: from the later of HFLT and WWL rising to the moment the old
-*                    high node of the judged cell and of load cell 1 is below 10% of vdd, i.e.
-*                    VDDC has fallen to the level where the cells no longer hold their data
-*   clr_cover_ns     CLR fall minus the end of the collapse (positive: CLR covers it)
-*   restore_lead_ns  WWL fall to 50% minus VDDC back to 90% of vdd, worse of the two writes
-*                    (positive: VDDC first; the ordering asks for >= 1)
-*   flt_rest_mv      highest level of the row's HFLT and WWL between writes (before the first,
-*                    from 1 ns after each WWL fall to the next write or the end), mV
-* A figure whose measures failed is not printed.
-* Each run's operating point goes straight to gmin stepping: plain Newton from a zero guess does
-* not converge on the write drivers' logic and costs 100 iterations a run before it gives up.
-.option noopiter
+* Blarik write margin
+
+* Plain Newton from a zero start drives the PSP models to NaN here: go straight to gmin stepping.
+.option noopiter klu
+
 * supplies
 VDD vdd 0 {vdd}
 VWL vwl 0 pwl(0 {vdd} 1 {vdd})
-* inputs: sources with 150 ps edges into kit buffers (the sequencer's output buffers)
+
+* inputs through the sequencer's output buffers, 150 ps edges
 VWIN win 0 pwl(0 0 1n 0 1.15n {vdd} 11n {vdd} 11.15n 0 21n 0 21.15n {vdd} 31n {vdd} 31.15n 0)
 xbw wwlen win vdd 0 sg13g2_buf_1
-VRIN rin 0 0
-xbr ret rin vdd 0 sg13g2_buf_1
+VIIN iin 0 0
+xbi iso iin vdd 0 sg13g2_buf_1
 VEIN ein 0 pwl(0 0 0.3n 0 0.45n {vdd})
 xbe wen ein vdd 0 sg13g2_buf_4
 VD0 d0in 0 pwl(0 0 0.3n 0 0.45n {vdd} 11n {vdd} 11.15n 0)
 xbd0 d0 d0in vdd 0 sg13g2_buf_1
 VDL dlin 0 pwl(0 0 0.3n 0 0.45n {vdd})
 xbdl dl dlin vdd 0 sg13g2_buf_4
-* the write assist and its loads
-xw wwlen ret wp flt clr vdd 0 wassist
+
+* write assist and its loads
+xw wwlen iso wp flt clr vdd 0 wassist
+* WP and FLT: 15 more row gates and 40 um of wire; CLR: 16 drivers and 30 fF of wire
 xcwp wp 0 cparasitic c=25f
 xcfl flt 0 cparasitic c=25f
 xccl clr 0 cparasitic c=30f
-* row gate NAND3(WP, sel, sel) on VDD and word line driver on VWL (the row decoder's devices)
+
+* selected row: gate and wordline driver at the row decoder's sizes, the driver on VWL
 XGWp1 wpn wp vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 XGWp2 wpn vdd vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 XGWp3 wpn vdd vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
@@ -70,7 +36,8 @@ XGWn3 gw2 vdd 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
 XDWp wwl wpn vwl vwl sg13_lv_pmos w=1.0u l=0.13u ng=1
 XDWn wwl wpn 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xcww wwl 0 cparasitic c=10f
-* row gate NAND3(FLT, sel, sel) and header driver (the row decoder's devices), both on VDD
+
+* selected row: gate and header driver at the row decoder's sizes
 XGFp1 fln flt vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 XGFp2 fln vdd vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 XGFp3 fln vdd vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
@@ -80,11 +47,12 @@ XGFn3 gf2 vdd 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
 XDFp hflt fln vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XDFn hflt fln 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 xchf hflt 0 cparasitic c=5f
-* the row's header and cell supply wire
+
+* header and cell supply wire
 xh hflt vddc vdd hdr
 xcvc vddc 0 cparasitic c=20f
-* the row: judged cell xc0 in column 0, load cells in columns 1..15; read ports idle (RWL low,
-* RBL held at VDD by its keeper)
+
+* row: judged cell xc0, load cells xc1..xc15, read ports idle
 xc0 wbl0 wblb0 vdd wwl 0 vddc vdd 0 bitcell
 xc1 wbl1 wblb1 vdd wwl 0 vddc vdd 0 bitcell
 xc2 wbl2 wblb2 vdd wwl 0 vddc vdd 0 bitcell
@@ -101,24 +69,26 @@ xc12 wbl12 wblb12 vdd wwl 0 vddc vdd 0 bitcell
 xc13 wbl13 wblb13 vdd wwl 0 vddc vdd 0 bitcell
 xc14 wbl14 wblb14 vdd wwl 0 vddc vdd 0 bitcell
 xc15 wbl15 wblb15 vdd wwl 0 vddc vdd 0 bitcell
-* one write driver per column
-xd0 d0 wen clr ret wbl0 wblb0 vdd 0 wdrv
-xd1 dl wen clr ret wbl1 wblb1 vdd 0 wdrv
-xd2 dl wen clr ret wbl2 wblb2 vdd 0 wdrv
-xd3 dl wen clr ret wbl3 wblb3 vdd 0 wdrv
-xd4 dl wen clr ret wbl4 wblb4 vdd 0 wdrv
-xd5 dl wen clr ret wbl5 wblb5 vdd 0 wdrv
-xd6 dl wen clr ret wbl6 wblb6 vdd 0 wdrv
-xd7 dl wen clr ret wbl7 wblb7 vdd 0 wdrv
-xd8 dl wen clr ret wbl8 wblb8 vdd 0 wdrv
-xd9 dl wen clr ret wbl9 wblb9 vdd 0 wdrv
-xd10 dl wen clr ret wbl10 wblb10 vdd 0 wdrv
-xd11 dl wen clr ret wbl11 wblb11 vdd 0 wdrv
-xd12 dl wen clr ret wbl12 wblb12 vdd 0 wdrv
-xd13 dl wen clr ret wbl13 wblb13 vdd 0 wdrv
-xd14 dl wen clr ret wbl14 wblb14 vdd 0 wdrv
-xd15 dl wen clr ret wbl15 wblb15 vdd 0 wdrv
-* bitline loads: the other 15 cells' access junctions and the wire
+
+* write drivers, one a column
+xd0 d0 wen clr iso wbl0 wblb0 vdd 0 wdrv
+xd1 dl wen clr iso wbl1 wblb1 vdd 0 wdrv
+xd2 dl wen clr iso wbl2 wblb2 vdd 0 wdrv
+xd3 dl wen clr iso wbl3 wblb3 vdd 0 wdrv
+xd4 dl wen clr iso wbl4 wblb4 vdd 0 wdrv
+xd5 dl wen clr iso wbl5 wblb5 vdd 0 wdrv
+xd6 dl wen clr iso wbl6 wblb6 vdd 0 wdrv
+xd7 dl wen clr iso wbl7 wblb7 vdd 0 wdrv
+xd8 dl wen clr iso wbl8 wblb8 vdd 0 wdrv
+xd9 dl wen clr iso wbl9 wblb9 vdd 0 wdrv
+xd10 dl wen clr iso wbl10 wblb10 vdd 0 wdrv
+xd11 dl wen clr iso wbl11 wblb11 vdd 0 wdrv
+xd12 dl wen clr iso wbl12 wblb12 vdd 0 wdrv
+xd13 dl wen clr iso wbl13 wblb13 vdd 0 wdrv
+xd14 dl wen clr iso wbl14 wblb14 vdd 0 wdrv
+xd15 dl wen clr iso wbl15 wblb15 vdd 0 wdrv
+
+* bitlines: 15 more access junctions and the wire
 xcb0 wbl0 0 cparasitic c=10f
 xcbb0 wblb0 0 cparasitic c=10f
 xcb1 wbl1 0 cparasitic c=10f
@@ -151,32 +121,40 @@ xcb14 wbl14 0 cparasitic c=10f
 xcbb14 wblb14 0 cparasitic c=10f
 xcb15 wbl15 0 cparasitic c=10f
 xcbb15 wblb15 0 cparasitic c=10f
-* start word 0x0000, the assist at rest
-.ic v(xc0.q)=0 v(xc0.qb)={vdd}
-.ic v(xc1.q)=0 v(xc1.qb)={vdd}
-.ic v(xc2.q)=0 v(xc2.qb)={vdd}
-.ic v(xc3.q)=0 v(xc3.qb)={vdd}
-.ic v(xc4.q)=0 v(xc4.qb)={vdd}
-.ic v(xc5.q)=0 v(xc5.qb)={vdd}
-.ic v(xc6.q)=0 v(xc6.qb)={vdd}
-.ic v(xc7.q)=0 v(xc7.qb)={vdd}
-.ic v(xc8.q)=0 v(xc8.qb)={vdd}
-.ic v(xc9.q)=0 v(xc9.qb)={vdd}
-.ic v(xc10.q)=0 v(xc10.qb)={vdd}
-.ic v(xc11.q)=0 v(xc11.qb)={vdd}
-.ic v(xc12.q)=0 v(xc12.qb)={vdd}
-.ic v(xc13.q)=0 v(xc13.qb)={vdd}
-.ic v(xc14.q)=0 v(xc14.qb)={vdd}
-.ic v(xc15.q)=0 v(xc15.qb)={vdd}
+
+* start word
+* Each Q is pulled to its start level through 1 mS in the operating point only, so that each
+* search run can start from 0x0000 or 0xFFFF.
+Vstart0 start0 0 pwl(0 0 1 0)
+Vstartl startl 0 pwl(0 0 1 0)
+Vpull pull 0 pwl(0 1m 10p 0)
+Bstart0 0 xc0.q i = v(pull)*(v(start0) - v(xc0.q))
+Bstart1 0 xc1.q i = v(pull)*(v(startl) - v(xc1.q))
+Bstart2 0 xc2.q i = v(pull)*(v(startl) - v(xc2.q))
+Bstart3 0 xc3.q i = v(pull)*(v(startl) - v(xc3.q))
+Bstart4 0 xc4.q i = v(pull)*(v(startl) - v(xc4.q))
+Bstart5 0 xc5.q i = v(pull)*(v(startl) - v(xc5.q))
+Bstart6 0 xc6.q i = v(pull)*(v(startl) - v(xc6.q))
+Bstart7 0 xc7.q i = v(pull)*(v(startl) - v(xc7.q))
+Bstart8 0 xc8.q i = v(pull)*(v(startl) - v(xc8.q))
+Bstart9 0 xc9.q i = v(pull)*(v(startl) - v(xc9.q))
+Bstart10 0 xc10.q i = v(pull)*(v(startl) - v(xc10.q))
+Bstart11 0 xc11.q i = v(pull)*(v(startl) - v(xc11.q))
+Bstart12 0 xc12.q i = v(pull)*(v(startl) - v(xc12.q))
+Bstart13 0 xc13.q i = v(pull)*(v(startl) - v(xc13.q))
+Bstart14 0 xc14.q i = v(pull)*(v(startl) - v(xc14.q))
+Bstart15 0 xc15.q i = v(pull)*(v(startl) - v(xc15.q))
 .ic v(vddc)={vdd} v(xw.pb)={vdd} v(xw.done)=0
+
 .save v(wwlen) v(wp) v(flt) v(clr) v(wwl) v(hflt) v(vddc) v(xc0.qb) v(xc1.qb) v(xc0.q) v(xc1.q) v(xc2.q) v(xc3.q) v(xc4.q) v(xc5.q) v(xc6.q) v(xc7.q) v(xc8.q) v(xc9.q) v(xc10.q) v(xc11.q) v(xc12.q) v(xc13.q) v(xc14.q) v(xc15.q)
+
 .control
-* every vector that the script keeps is made here, before the first run, so that it lives in
-* the constant plot and outlasts each run's plot
+* Make every kept vector here, in the constant plot, so that it outlives each run's plot.
 let vd = @vdd[dc]
 let hv = vd/2
 let v90 = 0.9*vd
 let v10 = 0.1*vd
+let grid = (vd - 0.35)/64
 let t_wr1 = -1
 let t_cl1 = -1
 let t_cf1 = -1
@@ -198,16 +176,6 @@ let fr1 = -1
 let fw1 = -1
 let fr2 = -1
 let fw2 = -1
-let lo = 0
-let hi = 0
-let phase = 0
-let k = 0
-let drop = 0
-let vw = 0
-let bad = 0
-let typ = 0
-let tstop1 = 0
-let tstop2 = 0
 let tstart = 0
 let tcol = 0
 let e1 = 0
@@ -226,10 +194,29 @@ let wm_mv = 0
 let ok_cc = 0
 let ok_rl = 0
 let ok_fr = 0
-let tstop1 = 14n
-let tstop2 = 34n
-* ---- first run: T2 at drop 0, for the timing figures
-alter vwl pwl = [ 0 $&vd 1 $&vd ]
+let tcheck = 14n
+let lo = 0
+let k = 0
+let drop = 0
+let vw = 0
+let bad = 0
+let n = 0
+let write = 0
+let known = 0
+let stride = 0
+let mode = 0
+let start0 = 0
+let startload = 0
+let data0 = 0
+let dataload = 0
+let new0 = 0
+let newload = 0
+let hi = 64
+let pass = vector(4)*0 - 1
+let fail = vector(4)*0 + 65
+
+* time a T2 at drop 0, with the input edges
+echo timing run: T2 at drop 0
 tran 0.2n 36n
 meas tran t_wr1 when v(wwlen)=$&hv rise=1
 meas tran t_cl1 when v(clr)=$&hv rise=1
@@ -246,6 +233,8 @@ meas tran t_q1c when v(xc1.qb)=$&v10 fall=1
 meas tran t_vr1 when v(vddc)=$&v90 rise=1
 meas tran t_wlf2 when v(wwl)=$&hv fall=2
 meas tran t_vr2 when v(vddc)=$&v90 rise=2
+
+* take pulse widths and the end of the write
 if (t_cl1 gt 0) and (t_cf1 gt 0)
   let tc_ns = (t_cf1 - t_cl1)*1e9
 end
@@ -258,6 +247,8 @@ end
 if (t_wr1 gt 0) and (t_wlf1 gt 0)
   let wwl_end_ns = (t_wlf1 - t_wr1)*1e9
 end
+
+* time the collapse of cells 0 and 1
 if (t_hr1 gt 0) and (t_wlr1 gt 0) and (t_q0c gt 0) and (t_q1c gt 0)
   let tstart = (t_hr1 gt t_wlr1)*t_hr1 + (t_hr1 le t_wlr1)*t_wlr1
   let tcol = (t_q0c gt t_q1c)*t_q0c + (t_q0c le t_q1c)*t_q1c
@@ -267,12 +258,16 @@ if (t_hr1 gt 0) and (t_wlr1 gt 0) and (t_q0c gt 0) and (t_q1c gt 0)
     let ok_cc = 1
   end
 end
+
+* take the worse restore lead
 if (t_wlf1 gt 0) and (t_vr1 gt 0) and (t_wlf2 gt 0) and (t_vr2 gt 0)
   let rl1 = (t_wlf1 - t_vr1)*1e9
   let rl2 = (t_wlf2 - t_vr2)*1e9
   let restore_lead_ns = (rl1 lt rl2)*rl1 + (rl1 ge rl2)*rl2
   let ok_rl = 1
 end
+
+* find the peaks of HFLT and WWL at rest
 if (t_wr1 gt 0) and (t_wlf1 gt 0) and (t_wlf2 gt 0)
   let e1 = t_wlf1 + 1n
   let e2 = t_wlf2 + 1n
@@ -293,118 +288,149 @@ if (t_wr1 gt 0) and (t_wlf1 gt 0) and (t_wlf2 gt 0)
     let ok_fr = 1
   end
 end
+
+* judge each search run 1.2 ns after WWL falls
 if t_wlf1 gt 0
-  let tstop1 = t_wlf1 + 1.2n
-end
-if t_wlf2 gt 0
-  let tstop2 = t_wlf2 + 1.2n
+  let tcheck = t_wlf1 + 1.2n
 end
 destroy $curplot
-* ---- bisection: phase 1 T2 on [0, hi], phase 2 T1 at its result, phase 3 T1 below that
+
+* Search T2, then T1 at its result, on steps of (vdd - 0.35 V)/64.
+* Step 0 is taken to pass and step 64 to fail; a write that passed at one step is taken to pass
+* below it, and one that failed to fail above it. The first step comes from the collapse time,
+* as the margin grows about as 1/t_collapse_ns: a poor guess costs runs, never resolution.
+let k = 32
+if t_collapse_ns gt 0
+  let k = floor(13.4 + 6.88/t_collapse_ns) + 1
+end
+let k = (k lt 1) + (k gt 63)*63 + (k ge 1)*(k le 63)*k
 let lo = 0
-let hi = vd - 0.35
-let phase = 1
-let k = 0
-while phase lt 4
-  let typ = 2
-  if phase gt 1
-    let typ = 1
+let hi = 64
+let stride = 1
+let mode = 1
+while mode lt 8
+
+  * T2 writes 0xFFFF -> 0xFFFE, then 0x0000 -> 0xFFFF; T1 writes 0x0000 -> 0x0001
+  let write = 2
+  if mode ge 5
+    let write = 3
   end
-  let drop = (lo + hi)/2
-  if phase eq 2
-    let drop = lo
-  end
-  let vw = vd - drop
-  alter vwl pwl = [ 0 $&vw 1 $&vw ]
+  let drop = k*grid
   let bad = 0
-  if typ eq 1
-    alter vdl pwl = [ 0 0 1 0 ]
-    alter vd0 pwl = [ 0 0 0.3n 0 0.45n $&vd ]
-    tran 0.2n $&tstop1
-    let n = length(time) - 1
-    let bad = bad + (v(xc0.q)[n] lt v90) + (v(xc0.qb)[n] gt v10)
-    let bad = bad + ((v(xc1.q)[n] gt hv) ne 0)
-    let bad = bad + ((v(xc2.q)[n] gt hv) ne 0)
-    let bad = bad + ((v(xc3.q)[n] gt hv) ne 0)
-    let bad = bad + ((v(xc4.q)[n] gt hv) ne 0)
-    let bad = bad + ((v(xc5.q)[n] gt hv) ne 0)
-    let bad = bad + ((v(xc6.q)[n] gt hv) ne 0)
-    let bad = bad + ((v(xc7.q)[n] gt hv) ne 0)
-    let bad = bad + ((v(xc8.q)[n] gt hv) ne 0)
-    let bad = bad + ((v(xc9.q)[n] gt hv) ne 0)
-    let bad = bad + ((v(xc10.q)[n] gt hv) ne 0)
-    let bad = bad + ((v(xc11.q)[n] gt hv) ne 0)
-    let bad = bad + ((v(xc12.q)[n] gt hv) ne 0)
-    let bad = bad + ((v(xc13.q)[n] gt hv) ne 0)
-    let bad = bad + ((v(xc14.q)[n] gt hv) ne 0)
-    let bad = bad + ((v(xc15.q)[n] gt hv) ne 0)
-  else
-    alter vdl pwl = [ 0 0 0.3n 0 0.45n $&vd ]
-    alter vd0 pwl = [ 0 0 0.3n 0 0.45n $&vd 11n $&vd 11.15n 0 ]
-    stop when time > 20.5n
-    tran 0.2n $&tstop2
-    let n = length(time) - 1
-    let bad = bad + (v(xc0.q)[n] lt v90) + (v(xc0.qb)[n] gt v10)
-    let bad = bad + ((v(xc1.q)[n] gt hv) ne 1)
-    let bad = bad + ((v(xc2.q)[n] gt hv) ne 1)
-    let bad = bad + ((v(xc3.q)[n] gt hv) ne 1)
-    let bad = bad + ((v(xc4.q)[n] gt hv) ne 1)
-    let bad = bad + ((v(xc5.q)[n] gt hv) ne 1)
-    let bad = bad + ((v(xc6.q)[n] gt hv) ne 1)
-    let bad = bad + ((v(xc7.q)[n] gt hv) ne 1)
-    let bad = bad + ((v(xc8.q)[n] gt hv) ne 1)
-    let bad = bad + ((v(xc9.q)[n] gt hv) ne 1)
-    let bad = bad + ((v(xc10.q)[n] gt hv) ne 1)
-    let bad = bad + ((v(xc11.q)[n] gt hv) ne 1)
-    let bad = bad + ((v(xc12.q)[n] gt hv) ne 1)
-    let bad = bad + ((v(xc13.q)[n] gt hv) ne 1)
-    let bad = bad + ((v(xc14.q)[n] gt hv) ne 1)
-    let bad = bad + ((v(xc15.q)[n] gt hv) ne 1)
-    delete all
-    if bad eq 0
-      resume
+  while write gt 0
+    let known = (k le pass[write]) + 2*(k ge fail[write])
+    let bad = (known eq 2)
+    if known eq 0
+
+      * set start word, data and drop; WEN and the data are at their levels from the start
+      let start0 = 0
+      let startload = 0
+      let data0 = vd
+      let dataload = vd
+      if write eq 2
+        let start0 = vd
+        let startload = vd
+        let data0 = 0
+      end
+      if write eq 3
+        let dataload = 0
+      end
+      let new0 = data0/vd
+      let newload = dataload/vd
+      let vw = vd - drop
+      alter vwl pwl = [ 0 $&vw 1 $&vw ]
+      alter vein pwl = [ 0 $&vd 1 $&vd ]
+      alter vstart0 pwl = [ 0 $&start0 1 $&start0 ]
+      alter vstartl pwl = [ 0 $&startload 1 $&startload ]
+      alter vd0 pwl = [ 0 $&data0 1 $&data0 ]
+      alter vdl pwl = [ 0 $&dataload 1 $&dataload ]
+      tran 0.2n $&tcheck
+
+      * count failing cells: the judged one within 10% of the rails, loads past vdd/2
       let n = length(time) - 1
-      let bad = bad + (v(xc0.q)[n] gt v10) + (v(xc0.qb)[n] lt v90)
-      let bad = bad + ((v(xc1.q)[n] gt hv) ne 1)
-      let bad = bad + ((v(xc2.q)[n] gt hv) ne 1)
-      let bad = bad + ((v(xc3.q)[n] gt hv) ne 1)
-      let bad = bad + ((v(xc4.q)[n] gt hv) ne 1)
-      let bad = bad + ((v(xc5.q)[n] gt hv) ne 1)
-      let bad = bad + ((v(xc6.q)[n] gt hv) ne 1)
-      let bad = bad + ((v(xc7.q)[n] gt hv) ne 1)
-      let bad = bad + ((v(xc8.q)[n] gt hv) ne 1)
-      let bad = bad + ((v(xc9.q)[n] gt hv) ne 1)
-      let bad = bad + ((v(xc10.q)[n] gt hv) ne 1)
-      let bad = bad + ((v(xc11.q)[n] gt hv) ne 1)
-      let bad = bad + ((v(xc12.q)[n] gt hv) ne 1)
-      let bad = bad + ((v(xc13.q)[n] gt hv) ne 1)
-      let bad = bad + ((v(xc14.q)[n] gt hv) ne 1)
-      let bad = bad + ((v(xc15.q)[n] gt hv) ne 1)
+      let bad = new0*((v(xc0.q)[n] lt v90) + (v(xc0.qb)[n] gt v10))
+      let bad = bad + (1 - new0)*((v(xc0.q)[n] gt v10) + (v(xc0.qb)[n] lt v90))
+      foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        let bad = bad + ((v(xc{$c}.q)[n] gt hv) ne newload)
+      end
+      echo search: write $&write drop $&drop failing $&bad
+      destroy $curplot
+      if bad eq 0
+        let pass[write] = k
+      else
+        let fail[write] = k
+      end
     end
+    let write = (write eq 2)*(bad eq 0)
   end
-  echo step: phase $&phase drop $&drop failing $&bad
-  destroy $curplot
-  if phase eq 2
-    let phase = 4
-    if bad gt 0
-      let hi = lo
-      let lo = 0
-      let k = 0
-      let phase = 3
+
+  * step T2: stride up from a pass or down from a fail, then bisect
+  if mode le 4
+    if bad eq 0
+      let lo = k
+    else
+      let hi = k
+    end
+    if mode eq 1
+      let mode = 2 + (bad gt 0)
+    else
+      if ((mode eq 2) and (bad gt 0)) or ((mode eq 3) and (bad eq 0))
+        let mode = 4
+      end
+      if mode lt 4
+        let stride = 2*stride
+      end
+    end
+    let k = (mode eq 2)*(lo + stride) + (mode eq 3)*(hi - stride)
+    if (k ge hi) or (k le lo)
+      let mode = 4
+      let k = floor((lo + hi)/2)
+    end
+    if (mode eq 4) and (hi - lo le 1)
+      let mode = 5
+      let k = lo
     end
   else
-    if bad eq 0
-      let lo = drop
+
+    * step T1: at the T2 result, then stride down and bisect
+    if mode eq 5
+      let mode = 8
+      if bad gt 0
+        let hi = lo
+        let lo = 0
+        let stride = 1
+        let mode = 6
+      end
     else
-      let hi = drop
+      if bad eq 0
+        let lo = k
+      else
+        let hi = k
+      end
+      if (mode eq 6) and (bad eq 0)
+        let mode = 7
+      end
+      if mode eq 6
+        let stride = 2*stride
+      end
     end
-    let k = k + 1
-    if k ge 6
-      let phase = phase + 1
+    if mode eq 6
+      let k = hi - stride
+      if k le lo
+        let mode = 7
+      end
+    end
+    if mode eq 7
+      let k = floor((lo + hi)/2)
+      if hi - lo le 1
+        let mode = 8
+      end
     end
   end
 end
-let wm_mv = 1000*lo
+let wm_mv = 1000*lo*grid
+
+* print figures
 echo wm_mv = $&wm_mv
 if tf_ns gt 0
   echo tf_ns = $&tf_ns

@@ -1,11 +1,6 @@
-* Blarik column: the drawn core. Sixteen bit cells on one write bitline pair (WBL, WBLB) and one read
-* bitline (RBL), the write driver, the read periphery and one row header.
-* Ports, index ascending: WWL0..WWL15 RWL0..RWL15 VDDC0..VDDC15 HFLT HOUT D WEN CLR PRE_N LEN RET Q VDD VSS.
-* Cell r sits on row r's supply VDDC[r]. The header of this column serves row k, the column's own index:
-* the array joins HOUT of column k to VDDC[k] and drives HFLT from HFLT[k] of the row decoder.
-* Until the column is drawn, its bitlines carry estimated wire loads (the kit's cparasitic, which follows the
-* capacitance corner): 16 cells at about 2.5 um pitch is a 40 um Metal2 line, about 0.2 fF/um.
-.subckt column WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7 VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15 HFLT HOUT D WEN CLR PRE_N LEN RET Q VDD VSS
+* Blarik column
+.subckt column WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7 VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15 HFLT HOUT D WEN CLR ISO PRE_N LEN RET Q VDDP VDD VSS
+* sixteen cells on one bitline pair and one read bitline
 XB0  WBL WBLB RBL WWL0  RWL0  VDDC0  VDD VSS bitcell
 XB1  WBL WBLB RBL WWL1  RWL1  VDDC1  VDD VSS bitcell
 XB2  WBL WBLB RBL WWL2  RWL2  VDDC2  VDD VSS bitcell
@@ -22,10 +17,11 @@ XB12 WBL WBLB RBL WWL12 RWL12 VDDC12 VDD VSS bitcell
 XB13 WBL WBLB RBL WWL13 RWL13 VDDC13 VDD VSS bitcell
 XB14 WBL WBLB RBL WWL14 RWL14 VDDC14 VDD VSS bitcell
 XB15 WBL WBLB RBL WWL15 RWL15 VDDC15 VDD VSS bitcell
-XWD D WEN CLR RET WBL WBLB VDD VSS wdrv
-XRD RBL PRE_N LEN RET Q VDD VSS rdper
+
+* write driver and read periphery, switched supply
+XWD D WEN CLR ISO WBL WBLB VDDP VSS wdrv
+XRD RBL PRE_N LEN RET Q VDDP VSS rdper
+
+* header of row k, the column's own index
 XHD HFLT HOUT VDD hdr
-XCw1 WBL  VSS cparasitic c=8f
-XCw2 WBLB VSS cparasitic c=8f
-XCr  RBL  VSS cparasitic c=8f
 .ends column

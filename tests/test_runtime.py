@@ -1,4 +1,4 @@
-"""tools/runtime.py: a run's wall time from signoff's run folder, and a clear failure when there is none."""
+"""tools/runtime.py: run times from signoff's run folders."""
 import os
 import subprocess
 import sys
@@ -53,3 +53,20 @@ def test_unfinished_run_fails(tmp_path):
     r = run(tmp_path, "march_cb", "tt")
     assert r.returncode == 1
     assert "no run.log" in r.stderr
+
+
+def test_total_sums_every_run_by_bench(tmp_path):
+    make_run(tmp_path, "march_cb", "tt_vdd_0.8", 0.0, 600.0)
+    make_run(tmp_path, "march_cb", "ss_cold_vdd_0.8", 0.0, 1200.0)
+    make_run(tmp_path, "hold_snm", "tt_sample_1", 0.0, 30.0)
+    r = run("--total", tmp_path)
+    assert r.returncode == 0, r.stderr
+    assert f"{tmp_path.name}:march_cb: 2 runs, 30.0 core-min" in r.stdout
+    assert f"{tmp_path.name}:hold_snm: 1 runs, 0.5 core-min" in r.stdout
+    assert "simulation core-minutes: 30.5" in r.stdout
+
+
+def test_total_of_an_empty_folder_fails(tmp_path):
+    r = run("--total", tmp_path)
+    assert r.returncode == 1
+    assert "no run folder" in r.stderr

@@ -1,56 +1,104 @@
 #!/usr/bin/env python3
-"""Writes the whole-circuit decks benches/march_cb.sp, benches/march_aid.sp and benches/retention.sp.
-
-Both decks drive the whole memory (cells/blarik.spice) through a list of clock cycles; this script turns
-that list into the decks' stimulus, their start state and their checks, so that the whole-circuit benches
-share one timing and one set of measures. Run `make benches` after editing it; the decks say that they are generated.
-
-Timing: period T = 20 ns, duty 50%, rising edges at t_n = T0 + n T. Inputs change 5 ns before the edge that
-takes them (while the clock is low) with 150 ps edges, through kit buffers on a supply that follows VDD.
-Q is sampled 2 ns after the rising edge that ends a read cycle (the latch then holds the word).
-"""
+"""Whole-circuit deck writer."""
 import sys
 from pathlib import Path
 
-T = 20.0       # ns
+T = 20.0       # clock period, ns
 T0 = 10.0      # first rising edge, ns
 TR = 0.15      # input edges, ns
 SETUP = 5.0    # inputs change this long before the edge that takes them, ns
 N = 16         # rows and bits
+PARK = 6       # edges after RET falls before the first access: ISO's release, the wake edge and margin
+
+HEAD = [
+    '.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',
+    '.include "$ROOT/cells/array.spice"',
+    '.include "$ROOT/cells/core.spice"',
+    '.include "$ROOT/cells/blarik.spice"',
+]
+
+# the sequencer: its RTL under d_cosim, or its gate netlist in the kit's cells
+SEQ = {
+    "rtl": [
+        '.include "$ROOT/rtl/seq_cosim.spice"',
+        '* a 200 ps clock-to-output stands in for the flip-flops\'; the input bridges switch at 40% and 60% of vdd',
+        '.model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"] delay=200p',
+        ".model seq_adc adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p",
+        ".model seq_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
+    ],
+    "gates": ['.include "$ROOT/build/seq/seq_gates.spice"'],
+}
+SEQ["gates_wake"] = SEQ["gates"]
+
+# solver settings by sequencer: the gate netlist at power-up needs gear and a tighter reltol (kit notes)
+OPTIONS = {"rtl": ".options klu bypass=1", "gates": ".options klu bypass=1", "gates_wake":
+           ".options klu bypass=1 method=gear reltol=1e-4"}
 
 
 def cb(row, inverse=False):
-    """Checkerboard: even rows 0x5555, odd rows 0xAAAA; the inverse swaps them."""
-    w = 0x5555 if (row % 2 == 0) != inverse else 0xAAAA
-    return w
+    """Checkerboard word: even rows 0x5555, odd rows 0xAAAA."""
+    return 0x5555 if (row % 2 == 0) != inverse else 0xAAAA
 
 
 def aid(row):
-    """Address in data: the row's 4-bit address repeated four times."""
+    """Address-in-data word: the row's address four times."""
     return row * 0x1111
+
+
+def cell(row, bit, node, memory="x1"):
+    """A storage node of a bit cell in the extracted column, whose nets are flat (xb3_q)."""
+    return f"{memory}.xcore.xar.xc{bit}.xb{row}_{node}"
+
+
+def guard_before(w):
+    """Make the guard's vectors before the run, so that they outlive its plot and any resampling."""
+    w("let tlast = 0")
+    w("let done = 0")
+    w("* the operating point by a 20 ns settling transient: gmin stepping takes minutes on floating bitlines")
+    w("optran 0 0 0 100p 20n 0")
+
+
+def guard_after(w, tend):
+    """Take the end time of the transient before any resampling; every figure waits on `done`."""
+    w("let tlast = time[length(time) - 1]")
+    w(f"let done = tlast ge {tend - 1.0:.3f}e-9")
+    w('echo "# transient ended at $&tlast s"')
 
 
 class March:
     def __init__(self, name, title, start_words):
         self.name = name
         self.title = title
-        self.start = start_words      # the .ic state: word of each row
+        self.start = start_words      # word of each row at t = 0 (.ic)
         self.cycles = []              # per rising edge: dict(we, re, a, d)
-        self.reads = []               # (edge index of the read, row, expected word, counted)
-        self.writes = []              # (edge index, row, word)
-        self.ret = []                 # (time, level) changes of RET
+        self.reads = []               # (edge, row, word, counted)
+        self.writes = []              # (edge, row, word)
+        self.ret = []                 # (time, level) of RET
         self.vdd = []                 # (time, 'vdd' | 'vret') supply breakpoints
         self.wake_read = None         # index into reads of the read right after a wake
-        self.clk_gaps = []            # (from, to) ns: the clock source stays low (stopped) in between
-        self.windows = []             # retention: (name, from, to) ns over which the supply current is averaged
-        self.tend = None              # end of the run, ns (default: 5 ns after the last edge)
+        self.clk_gaps = []            # (from, to) ns with the clock source stopped low
+        self.tend = None
+        self.windows = []             # retention: (name, from, to) ns of the current averages
+        self.level = "vdd"            # the sources' high level: a parameter of the run
+        self.seq = "rtl"              # the sequencer's form in this deck
 
     def edge(self, n):
         return T0 + n * T
 
-    def add(self, we=0, re=0, a=0, d=0):
-        self.cycles.append(dict(we=we, re=re, a=a, d=d))
+    def add(self, we=0, re=0, a=0, d=0, park=0):
+        self.cycles.append(dict(we=we, re=re, a=a, d=d, park=park))
         return len(self.cycles) - 1
+
+    def park(self, count):
+        """Edges at which the inputs are parked on a write of 0x0000 to row 0 until RDY is seen high."""
+        for _ in range(count):
+            self.add(a=0, d=0, park=1)
+
+    def write_enable(self, w, we, rdy):
+        """WE = WE_s or (WEP_s and not RDY): a parked write is offered only while the memory is not ready."""
+        w(f"XI{we}B {we}B WE_s VIO 0 sg13g2_buf_2")
+        w(f"XI{we}P {we}P {rdy} WEP_s VIO 0 sg13g2_nor2b_1")
+        w(f"XI{we} {we} {we}B {we}P VIO 0 sg13g2_or2_1")
 
     def write(self, row, word):
         n = self.add(we=1, a=row, d=word)
@@ -61,159 +109,92 @@ class March:
         self.reads.append((n, row, word, counted))
         return len(self.reads) - 1
 
-    # ---- deck text ----
     def pwl(self, values, name):
-        """PWL text for an input whose value for edge n is values[n] (0/1), changing SETUP before the edge."""
-        pts = [(0.0, values[0] if values else 0)]
+        points = [(0.0, values[0] if values else 0)]
         for n in range(1, len(values)):
             if values[n] != values[n - 1]:
                 t = self.edge(n) - SETUP
-                pts.append((t, values[n - 1]))
-                pts.append((t + TR, values[n]))
-        body = " ".join(f"{t:.3f}n {{{v}*vdd}}" for t, v in pts)
+                points += [(t, values[n - 1]), (t + TR, values[n])]
+        body = " ".join(f"{t:.3f}n {{{v}*{self.level}}}" for t, v in points)
         return f"V{name} {name}_s 0 PWL({body})"
 
-    def current_checks(self, w):
-        """Supply current averaged over each window (nA), the larger as i_ret_na; the lowest read bitline."""
-        names = []
-        for name, a, b in self.windows:
-            w(f"meas tran {name} avg i(VDD) from={a:.3f}n to={b:.3f}n")
-            w(f"if done & ({name} < 0)")
-            w(f"  let {name}_na = -{name} * 1e9")
-            w(f"  echo {name}_na = $&{name}_na")
-            w("end")
-            names.append(name)
-        cond = " & ".join(f"({n} < 0)" for n in names)
-        w(f"if done & {cond}")
-        w("  let iret = 0")
-        for n in names:
-            w(f"  let iret = max(iret, -{n} * 1e9)")
-        w("  echo i_ret_na = $&iret")
-        w("end")
-        a = self.windows[0][1]
-        b = self.windows[-1][2]
-        w(f"let m = (time ge {a:.3f}e-9) * (time le {b:.3f}e-9)")
-        w("let rmin = 10")
-        for c in range(N):
-            w(f"let r1 = vecmin(v(x1.xcore.xar.xc{c}.rbl) + 10 * (1 - m))")
-            w("if r1 < rmin")
-            w("  let rmin = r1")
-            w("end")
-        w("let rminmv = rmin * 1000")
-        w("if done")
-        w("  echo rbl_ret_min_mv = $&rminmv")
-        w("end")
-
     def clock(self, tend):
-        """The clock source: 50% duty, rising edges at the cycle edges, low inside every gap."""
-        pts = [(0.0, 0)]
+        points = [(0.0, 0)]
         k = 0
         while True:
-            tr = T0 + k * T
-            if tr >= tend:
+            rise = T0 + k * T
+            if rise >= tend:
                 break
             k += 1
-            if any(a <= tr - T / 2 and tr + T / 2 <= b for a, b in self.clk_gaps) or \
-               any(a <= tr <= b for a, b in self.clk_gaps):
+            if any(a <= rise + T / 2 and rise - T / 2 <= b for a, b in self.clk_gaps):
                 continue
-            tf = tr + T / 2
-            pts += [(tr - TR / 2, 0), (tr + TR / 2, 1), (tf - TR / 2, 1), (tf + TR / 2, 0)]
-        body = " ".join(f"{t:.3f}n {{{v}*vdd}}" for t, v in pts)
+            fall = rise + T / 2
+            high = 1
+            idle = getattr(self, "idle_clock", None)
+            if idle and idle[0] <= rise <= idle[1]:
+                high = "clock"
+            points += [(rise - TR / 2, 0), (rise + TR / 2, high), (fall - TR / 2, high), (fall + TR / 2, 0)]
+        body = " ".join(f"{t:.3f}n {{{v}*{self.level}}}" for t, v in points)
         return f"VCLK CLK_s 0 PWL({body})"
 
-    def text(self):
-        ncyc = len(self.cycles)
-        tend = self.tend if self.tend is not None else self.edge(ncyc) + 5.0
-        L = []
-        w = L.append
-        w(f"* {self.title}")
-        w("* Generated by tools/march.py (make benches); edit the generator, not this file.")
-        w("* Whole circuit on transistors: cells/blarik.spice with the sequencer rtl/seq.sv under d_cosim (Icarus).")
-        if self.windows:
-            w("* Prints the supply current of the whole memory (VDD, the sequencer's buffers and the clock gate")
-            w("* included; the inputs' drivers are on their own supply) averaged over each window, the larger as")
-            w("* i_ret_na, and rbl_ret_min_mv, the lowest read bitline in the windows. A failed measure prints nothing.")
-        else:
-            w("* Prints bits_correct (the reads counted), wake_bits (the row read right after a wake, whose inputs")
-            w("* were parked on a write), wl_glitch_mv and wwl_data_gap_ns. A measure that fails prints nothing.")
-        w('.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"')
-        for c in ("array", "core", "blarik"):
-            w(f'.include "$ROOT/cells/{c}.spice"')
-        w("* the sequencer and its bridges: every delay set (a 200 ps clock-to-output stands in for the gates')")
-        w('.model blarik_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"] delay=200p')
-        w(".model blarik_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p")
-        w(".model blarik_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p")
-        # supplies
-        pts = " ".join(f"{t:.3f}n {{{lvl}}}" for t, lvl in self.vdd) if self.vdd else "0 {vdd}"
-        w("* VDD, and the inputs' driver supply VIO that follows it (inputs stay at a rail in retention)")
-        w(f"VDD VDD 0 PWL({pts})")
-        w("* the access supply as a number for the checks (read as @vsupref[dc])")
+    def supplies(self, w):
+        points = " ".join(f"{t:.3f}n {{{level}}}" for t, level in self.vdd) if self.vdd else f"0 {{{self.level}}}"
+        w("* the pin VDD; inputs' drivers and outputs' loads on supplies of their own that follow it")
+        w(f"VDD VDD 0 PWL({points})")
+        w(f"VIO VIO 0 PWL({points})")
+        w(f"VLD VLD 0 PWL({points})")
         w("Vsupref supref 0 {vdd}")
         w("Rsupref supref 0 1meg")
-        w(f"VIO VIO 0 PWL({pts})")
-        # stimulus
-        ins = {"CLK": None, "RET": None, "WE": [c["we"] for c in self.cycles], "RE": [c["re"] for c in self.cycles]}
+
+    def input_values(self):
+        inputs = {"WE": [c["we"] for c in self.cycles], "WEP": [c["park"] for c in self.cycles],
+                  "RE": [c["re"] for c in self.cycles]}
         for i in range(4):
-            ins[f"A{i}"] = [(c["a"] >> i) & 1 for c in self.cycles]
+            inputs[f"A{i}"] = [(c["a"] >> i) & 1 for c in self.cycles]
         for i in range(N):
-            ins[f"D{i}"] = [(c["d"] >> i) & 1 for c in self.cycles]
-        w("* inputs: sources with 150 ps edges into the kit's buffers on VIO (a real driver and source impedance)")
+            inputs[f"D{i}"] = [(c["d"] >> i) & 1 for c in self.cycles]
+        return inputs
+
+    def stimulus(self, w, tend):
+        inputs = self.input_values()
+        w("* inputs: 150 ps sources into kit buffers on VIO")
         w(self.clock(tend))
-        rpts = " ".join(f"{t:.3f}n {{{v}*vdd}}" for t, v in self.ret)
-        w(f"VRET RET_s 0 PWL({rpts})")
-        for k, v in ins.items():
-            if v is not None:
-                w(self.pwl(v, k))
-        for k in ins:
-            w(f"XI{k} {k} {k}_s VIO 0 sg13g2_buf_2")
+        if getattr(self, "ret_param", None) is not None:
+            t = self.ret_param
+            w(f"VRET RET_s 0 PWL(0 0 {{{t:.3f}e-9 + tret * 1e-9}} 0 {{{t + TR:.3f}e-9 + tret * 1e-9}} {{{self.level}}})")
+        else:
+            w("VRET RET_s 0 PWL(" + " ".join(f"{t:.3f}n {{{v}*{self.level}}}" for t, v in self.ret) + ")")
+        for name, values in inputs.items():
+            w(self.pwl(values, name))
+        for name in ["CLK", "RET"] + [k for k in inputs if k not in ("WE", "WEP")]:
+            w(f"XI{name} {name} {name}_s VIO 0 sg13g2_buf_2")
+        self.write_enable(w, "WE", "RDYO")
         pins = " ".join(["CLK", "RET", "WE", "RE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(N)]
                         + [f"Q{i}" for i in range(N)] + ["RDY"])
         w(f"X1 {pins} VDD 0 blarik")
-        w("* outputs: each Q and RDY loaded by a kit buffer's input and 5 fF of wire")
+        w("* outputs: a kit buffer on VLD and 5 fF of wire each")
         for i in range(N):
-            w(f"XO{i} QO{i} Q{i} VDD 0 sg13g2_buf_1")
+            w(f"XO{i} QO{i} Q{i} VLD 0 sg13g2_buf_1")
             w(f"XCq{i} Q{i} 0 cparasitic c=5f")
-        w("XORDY RDYO RDY VDD 0 sg13g2_buf_1")
-        # start state
-        w("* start state of every cell (Q of row r, bit b; QB the complement)")
+        w("XORDY RDYO RDY VLD 0 sg13g2_buf_1")
+
+    def start_state(self, w):
+        w("* start state of every cell")
         for r in range(N):
             for b in range(N):
                 q = (self.start[r] >> b) & 1
-                w(f".ic v(x1.xcore.xar.xc{b}.xb{r}.q)={{{q}*vdd}} v(x1.xcore.xar.xc{b}.xb{r}.qb)={{{1-q}*vdd}}")
-        saves = [f"q{i}" for i in range(N)] + [f"x1.xcore.wwl{r}" for r in range(N)] + [f"x1.xcore.rwl{r}" for r in range(N)]
-        saves += ["x1.xcore.xar.xc0.wbl", "x1.xcore.xar.xc1.wbl"]
-        if self.windows:
-            saves = [f"x1.xcore.xar.xc{c}.rbl" for c in range(N)] + ["q0"]
-        w(".save " + " ".join(f"v({s})" for s in saves) + (" i(VDD)" if self.windows else ""))
-        w(".options klu")
-        w(".control")
-        # print step 0.1 ns (the grid that the bit checks sample), largest internal step 1 ns
-        w(f"tran 0.1n {tend:.3f}n 0 1n")
-        w("let vsup = @vsupref[dc]")
-        w("let vh = vsup / 2")
-        w("let wth = 0.1 * vsup")
-        # a transient that ngspice stopped early gives no figure: every echo of a figure waits on this flag
-        w("let tlast = time[length(time) - 1]")
-        w(f"let done = tlast ge {tend - 1.0:.3f}e-9")
-        w('echo "# transient ended at $&tlast s"')
-        if self.windows:
-            self.current_checks(w)
-            w(".endc")
-            w(".end")
-            return "\n".join(L) + "\n"
-        # wordline glitch: each row's WWL and RWL outside the cycles that address that row; a read wordline
-        # falls through the decoder up to 2 ns after the next rising edge, so each window runs 4 ns past it
+                w(f".ic v({cell(r, b, 'q')})={{{q}*{self.level}}} v({cell(r, b, 'qb')})={{{1 - q}*{self.level}}}")
+
+    def glitch(self, w):
+        """Highest WWL and RWL of each row outside the cycles that address it (4 ns past the next edge)."""
         w("let gl = 0")
-        w("let m = time * 0")
         for r in range(N):
-            wins = []
-            for n, c in enumerate(self.cycles):
-                if (c["we"] or c["re"]) and c["a"] == r:
-                    wins.append((self.edge(n), self.edge(n + 1) + 4.0))
-            mask = " + ".join(f"(time ge {a:.3f}e-9) * (time lt {b:.3f}e-9)" for a, b in wins) or "0"
+            windows = [(self.edge(n), self.edge(n + 1) + 4.0) for n, c in enumerate(self.cycles)
+                       if (c["we"] or c["re"]) and c["a"] == r]
+            mask = " + ".join(f"(time ge {a:.3f}e-9) * (time lt {b:.3f}e-9)" for a, b in windows) or "0"
             w(f"let m = 1 - ({mask})")
-            for wl in ("wwl", "rwl"):
-                w(f"let g1 = vecmax(v(x1.xcore.{wl}{r}) * m)")
+            for line in ("wwl", "rwl"):
+                w(f"let g1 = vecmax(v(x1.xcore.{line}{r}) * m)")
                 w("if g1 > gl")
                 w("  let gl = g1")
                 w("end")
@@ -221,92 +202,112 @@ class March:
         w("if done")
         w("  echo wl_glitch_mv = $&glmv")
         w("end")
-        # written row's WWL low before the next change on the bitlines (consecutive writes only)
+
+    def data_gap(self, w):
+        """Written row's WWL below 10% of VDD before the next word reaches the write bitlines."""
         pairs = [(a, b) for a, b in zip(self.writes, self.writes[1:]) if b[0] == a[0] + 1]
-        if pairs:
-            w("let gap = 1")
-            w("let ngap = 0")
-            for (n, row, word), (n2, row2, word2) in pairs:
-                col = 0 if ((word ^ word2) & 1) else 1
-                td = self.edge(n) + T / 2
-                tnext = self.edge(n2) - 1.0
-                w(f"meas tran twl when v(x1.xcore.wwl{row})=$&wth fall=1 td={td:.3f}n")
-                w(f"meas tran tbl when v(x1.xcore.xar.xc{col}.wbl)=$&vh cross=1 td={tnext:.3f}n")
-                w("if (twl > 0) & (tbl > 0)")
-                w("  let g = (tbl - twl) * 1e9")
-                w("  if (ngap = 0) | (g < gap)")
-                w("    let gap = g")
-                w("  end")
-                w("  let ngap = ngap + 1")
-                w("end")
-                w("let twl = -1")
-                w("let tbl = -1")
-            w(f"if done & (ngap = {len(pairs)})")
-            w("  echo wwl_data_gap_ns = $&gap")
+        if not pairs:
+            return
+        w("let gap = 1")
+        w("let ngap = 0")
+        for (n, row, word), (n2, row2, word2) in pairs:
+            col = 0 if ((word ^ word2) & 1) else 1
+            w(f"meas tran twl when v(x1.xcore.wwl{row})=$&wth fall=1 td={self.edge(n) + T / 2:.3f}n")
+            w(f"meas tran tbl when v(x1.xcore.xar.xc{col}.wbl)=$&vh cross=1 td={self.edge(n2) - 1.0:.3f}n")
+            w("if (twl > 0) & (tbl > 0)")
+            w("  let g = (tbl - twl) * 1e9")
+            w("  if (ngap = 0) | (g < gap)")
+            w("    let gap = g")
+            w("  end")
+            w("  let ngap = ngap + 1")
             w("end")
-        w("linearize")  # uniform time grid for indexed sampling; a new plot, so the levels are taken again
+            w("let twl = -1")
+            w("let tbl = -1")
+        w(f"if done & (ngap = {len(pairs)})")
+        w("  echo wwl_data_gap_ns = $&gap")
+        w("end")
+
+    def bits(self, w):
+        """Each read's Q sampled 2 ns after the edge that ends its cycle, on a uniform grid."""
+        w("linearize")
         w("let dt = time[1] - time[0]")
-        w("let vsup = @vsupref[dc]")
-        w("let vh = vsup / 2")
-        w("let tlast = time[length(time) - 1]")
-        w(f"let done = tlast ge {tend - 1.0:.3f}e-9")
-        # bit checks
+        w("let vh = @vsupref[dc] / 2")
         w("let ok = 0")
         w("let okw = 0")
-        w("let nq = 0")
         for k, (n, row, word, counted) in enumerate(self.reads):
             ts = self.edge(n + 1) + 2.0
             w(f"let ix = floor({ts:.3f}e-9 / dt + 0.5)")
             w("let okr = 0")
             for b in range(N):
-                bit = (word >> b) & 1
-                cmp = "gt" if bit else "lt"
-                expr = f"(v(q{b})[ix] {cmp} vh)"
-                w(f"let okr = okr + {expr}")
+                compare = "gt" if (word >> b) & 1 else "lt"
+                w(f"let okr = okr + (v(q{b})[ix] {compare} vh)")
             if counted:
                 w("let ok = ok + okr")
             if k == self.wake_read:
                 w("let okw = okr")
-            # a comment line for the log: which read lost bits (not a figure)
             w(f'echo "# read {k} at {ts:.1f} ns, row {row}, expected 0x{word:04X}: $&okr of 16 bits correct"')
         w("if done")
         w("  echo bits_correct = $&ok")
         if self.wake_read is not None:
             w("  echo wake_bits = $&okw")
         w("end")
+
+    def text(self):
+        tend = self.tend if self.tend is not None else self.edge(len(self.cycles)) + 5.0
+        lines = []
+        w = lines.append
+        w(f"* {self.title}")
+        w("* Generated by tools/march.py (make benches); not hand-written.")
+        lines += HEAD + SEQ[self.seq]
+        self.supplies(w)
+        self.stimulus(w, tend)
+        self.start_state(w)
+        w("* the run begins in retention with the switched domain still up, and wakes")
+        w(f".ic v(x1.vddp)={{{self.level}}}")
+        saves = [f"q{i}" for i in range(N)] + [f"x1.xcore.wwl{r}" for r in range(N)]
+        saves += [f"x1.xcore.rwl{r}" for r in range(N)] + ["x1.xcore.xar.xc0.wbl", "x1.xcore.xar.xc1.wbl"]
+        w(".save " + " ".join(f"v({s})" for s in saves))
+        w(OPTIONS[self.seq])
+        w(".control")
+        guard_before(w)
+        w(f"tran 0.1n {tend:.3f}n 0 1n")
+        guard_after(w, tend)
+        w("let vh = @vsupref[dc] / 2")
+        w("let wth = 0.1 * @vsupref[dc]")
+        self.glitch(w)
+        self.data_gap(w)
+        self.bits(w)
         w(".endc")
         w(".end")
-        return "\n".join(L) + "\n"
+        return "\n".join(lines) + "\n"
 
 
 def march_cb():
-    m = March("march_cb", "march_cb: checkerboard written at 0.8 V, held 0.5 us at vret in retention, read at 0.8 V, "
-              "then its inverse written and read (512 bits)", [cb(r, inverse=True) for r in range(N)])
-    m.ret.append((0.0, 1))
-    m.ret.append((2.0, 1))
-    m.ret.append((2.0 + TR, 0))             # wake at power-up, clock low
-    m.add()                                   # edge 0: the wake edge, no access
+    m = March("march_cb", "march_cb: checkerboard written at vdd, held 0.5 us at vret in retention, read, then its "
+              "inverse written and read (512 bits)", [cb(r, inverse=True) for r in range(N)])
+
+    # power-up wake with the clock low
+    m.ret = [(0.0, 1), (2.0, 1), (2.0 + TR, 0)]
+    m.park(PARK)
     for r in range(N):
         m.write(r, cb(r))
-    m.add()                                   # an idle edge: the last write has ended
-    # retention: RET rises with the clock low; then VDD to vret, held 0.5 us, back to vdd
-    n = len(m.cycles)
-    t_ret = m.edge(n - 1) + 15.0
-    m.ret.append((t_ret, 0))
-    m.ret.append((t_ret + TR, 1))
-    t1 = t_ret + 20.0
+    m.add()
+
+    # retention with the clock low and stopped: VDD to vret, 0.5 us, back to vdd
+    t_ret = m.edge(len(m.cycles) - 1) + 15.0
+    m.ret += [(t_ret, 0), (t_ret + TR, 1)]
+    t1 = t_ret + 40.0
     m.vdd = [(0.0, "vdd"), (t1, "vdd"), (t1 + 50.0, "vret"), (t1 + 550.0, "vret"), (t1 + 600.0, "vdd")]
-    # idle edges through the hold (the clock keeps running; the gate blocks it)
     t_back = t1 + 620.0
+    m.clk_gaps = [(t_ret, t_back)]
     while m.edge(len(m.cycles)) < t_back:
-        m.add(we=1, a=0, d=0)                 # inputs parked on a write of 0x0000 to row 0
-    # RET falls in a high phase of the clock, inputs still parked on the write (the stale-edge case)
-    n = len(m.cycles)
-    t_wake = m.edge(n - 1) + 5.0
-    m.ret.append((t_wake, 1))
-    m.ret.append((t_wake + TR, 0))
-    m.add(we=1, a=0, d=0)                     # the first rising edge after wake: no access, inputs parked
-    m.wake_read = m.read(0, cb(0))            # row 0 must still hold its checkerboard word
+        m.add(a=0, d=0, park=1)
+
+    # wake in a high phase of the clock, inputs parked on a write of 0x0000 to row 0
+    t_wake = m.edge(len(m.cycles) - 1) + 5.0
+    m.ret += [(t_wake, 1), (t_wake + TR, 0)]
+    m.park(PARK)
+    m.wake_read = m.read(0, cb(0))
     for r in range(1, N):
         m.read(r, cb(r))
     for r in range(N):
@@ -318,14 +319,13 @@ def march_cb():
 
 
 def march_aid():
-    m = March("march_aid", "march_aid: each row written with its address pattern at 0.8 V and read back (256 bits)",
+    m = March("march_aid", "march_aid: each row written with its address pattern at vdd and read back (256 bits)",
               [aid(r) ^ 0xFFFF for r in range(N)])
-    m.vdd = [(0.0, "vdd")]
-    m.ret.append((0.0, 1))
-    m.ret.append((2.0, 1))
-    m.ret.append((2.0 + TR, 0))               # wake, clock low, inputs parked on a write of 0x0000 to row 0
-    m.add(we=1, a=0, d=0)                     # edge 0: the wake edge, no access
-    m.wake_read = m.read(0, 0xFFFF, counted=False)   # row 0 still holds its start word
+
+    # power-up wake with the clock low, inputs parked on a write of 0x0000 to row 0
+    m.ret = [(0.0, 1), (2.0, 1), (2.0 + TR, 0)]
+    m.park(PARK)
+    m.wake_read = m.read(0, 0xFFFF, counted=False)
     for r in range(N):
         m.write(r, aid(r))
     for r in range(N):
@@ -334,42 +334,319 @@ def march_aid():
     return m
 
 
+class Retention(March):
+    """The memory held in retention at vret from a settled state: the IP's VDD current, lines held low."""
+
+    def text(self):
+        tend = self.tend
+        lines = []
+        w = lines.append
+        w(f"* {self.title}")
+        w("* Generated by tools/march.py (make benches); not hand-written.")
+        lines += HEAD + SEQ[self.seq]
+        self.supplies(w)
+        self.stimulus(w, tend)
+        self.start_state(w)
+        w("* the switched domain starts at 0 V, where the switch leaks most")
+        w(".ic v(x1.vddp)=0")
+        lines_saved = [f"x1.xcore.{n}{r}" for n in ("wwl", "rwl", "hflt") for r in range(N)]
+        w(".save i(VDD) v(x1.vddp) v(x1.iso) " + " ".join(f"v({n})" for n in lines_saved))
+        w(OPTIONS[self.seq])
+        w(".control")
+        guard_before(w)
+        w(f"tran 1n {tend:.3f}n 0 2n")
+        guard_after(w, tend)
+        names = []
+        for name, a, b in self.windows:
+            w(f"meas tran {name} avg i(VDD) from={a:.3f}n to={b:.3f}n")
+            w(f"let {name}_na = -{name} * 1e9")
+            w(f"if done & ({name} < 0)")
+            w(f"  echo {name}_na = $&{name}_na")
+            w("end")
+            names.append(name)
+        w("let iret = 0")
+        for name in names:
+            w(f"let iret = max(iret, {name}_na)")
+        w("if done & " + " & ".join(f"({n} < 0)" for n in names))
+        w("  echo i_ret_na = $&iret")
+        w("end")
+        a, b = self.windows[0][1], self.windows[-1][2]
+        w(f"let m = (time ge {a:.3f}e-9) * (time le {b:.3f}e-9)")
+        w("let hi = 0")
+        for n in lines_saved:
+            w(f"let hi = max(hi, vecmax(v({n}) * m))")
+        w("let wl_ret_mv = hi * 1000")
+        w("let vddp_ret_mv = vecmax(v(x1.vddp) * m) * 1000")
+        w("if done")
+        w("  echo wl_ret_mv = $&wl_ret_mv")
+        w("  echo vddp_ret_mv = $&vddp_ret_mv")
+        w("end")
+        w(".endc")
+        w(".end")
+        return "\n".join(lines) + "\n"
+
+
 def retention():
-    m = March("retention", "retention: supply current in retention at vret, from a read of a row of ones (every "
-              "read bitline discharged) into RET, with the clock stopped and then running",
-              [0xFFFF for r in range(N)])
-    m.ret += [(0.0, 1), (2.0, 1), (2.0 + TR, 0)]
-    m.add()                                   # edge 0: the wake edge
-    m.read(5, 0xFFFF, counted=False)          # edge 1: a read of ones; every RBL falls in the low phase
-    # RET rises 6 ns into that low phase, with RBL low, SO high and LEN high
-    t_ret = m.edge(1) + T / 2 + 6.0
-    m.ret += [(t_ret, 0), (t_ret + TR, 1)]
-    t1 = t_ret + 20.0
-    m.vdd = [(0.0, "vdd"), (t1, "vdd"), (t1 + 50.0, "vret")]
-    # the clock stops low from the retention entry until the first window has been measured
-    t_w1 = t1 + 50.0 + 400.0
-    m.clk_gaps = [(t_ret + 4.0, t_w1 + 100.0)]
-    m.windows = [("i_stopped", t_w1, t_w1 + 100.0), ("i_running", t_w1 + 200.0, t_w1 + 300.0)]
-    m.tend = t_w1 + 300.0
+    m = Retention("retention", "retention: the IP's VDD current at vret, clock stopped and then running, the "
+                  "periphery switched off", [0xFFFF for r in range(N)])
+    m.level = "vret"
+    m.seq = "gates"
+    m.ret = [(0.0, 1)]
+    m.windows = [("i_stopped", 150.0, 250.0), ("i_running", 300.0, 400.0)]
+    m.tend = 400.0
+    m.clk_gaps = [(0.0, 270.0)]
     while m.edge(len(m.cycles)) < m.tend:
-        m.add(we=1, a=0, d=0)                 # inputs parked on a write while in retention
+        m.add(a=0, d=0, park=1)
+    return m
+
+
+class Wake(March):
+    """Two memories woken from 0 V on the switched domain: x1 in a high phase of the clock, x2 in a low phase
+    with the write assist's pulse latch leaning set as VDDP ramps."""
+
+    def text(self):
+        tend = self.edge(len(self.cycles)) + 5.0
+        lines = []
+        w = lines.append
+        w(f"* {self.title}")
+        w("* Generated by tools/march.py (make benches); not hand-written.")
+        lines += HEAD + SEQ[self.seq]
+        self.supplies(w)
+        inputs = self.input_values()
+        w("* inputs: 150 ps sources into kit buffers on VIO; each memory has its own RET and WE")
+        w(self.clock(tend))
+        for k, t in ((1, self.wakes[0]), (2, self.wakes[1])):
+            w(f"VRET{k} RET{k}_s 0 PWL(0 {{vdd}} {t:.3f}n {{vdd}} {t + TR:.3f}n 0)")
+            w(f"XIRET{k} RET{k} RET{k}_s VIO 0 sg13g2_buf_2")
+        for name, values in inputs.items():
+            w(self.pwl(values, name))
+        for name in ["CLK"] + [k for k in inputs if k not in ("WE", "WEP")]:
+            w(f"XI{name} {name} {name}_s VIO 0 sg13g2_buf_2")
+        common = " ".join(["RE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(N)])
+        for k in (1, 2):
+            self.write_enable(w, f"WE{k}", f"RDYO{k}")
+            outs = " ".join([f"Q{k}_{i}" for i in range(N)] + [f"RDY{k}"])
+            w(f"X{k} CLK RET{k} WE{k} {common} {outs} VDD 0 blarik")
+            for i in range(N):
+                w(f"XO{k}_{i} QO{k}_{i} Q{k}_{i} VLD 0 sg13g2_buf_1")
+                w(f"XCq{k}_{i} Q{k}_{i} 0 cparasitic c=5f")
+            w(f"XORDY{k} RDYO{k} RDY{k} VLD 0 sg13g2_buf_1")
+        w("* start state: every cell of both memories, the switched domains at 0 V")
+        for k in (1, 2):
+            for r in range(N):
+                for b in range(N):
+                    q = (self.start[r] >> b) & 1
+                    w(f".ic v({cell(r, b, 'q', f'x{k}')})={{{q}*vdd}} v({cell(r, b, 'qb', f'x{k}')})={{{1 - q}*vdd}}")
+            w(f".ic v(x{k}.vddp)=0")
+        w("* x2's pulse latch leans set: it resolves set as VDDP ramps, its worst power-up")
+        w(".ic v(x2.xcore.xwa.p)=50m v(x2.xcore.xwa.pb)=0")
+        lines_saved = [f"x{k}.xcore.{n}{r}" for k in (1, 2) for n in ("wwl", "rwl", "hflt") for r in range(N)]
+        saves = [f"q{k}_{i}" for k in (1, 2) for i in range(N)] + ["clk", "rdy1", "rdy2", "ret1", "ret2",
+                                                                      "x2.xcore.wp"]
+        w(".save " + " ".join(f"v({n})" for n in lines_saved + saves))
+        w(OPTIONS[self.seq])
+        w(".control")
+        guard_before(w)
+        w("let twk1 = -1")
+        w("let twk2 = -1")
+        w(f"tran 0.1n {tend:.3f}n 0 1n")
+        guard_after(w, tend)
+        w("let vh = @vsupref[dc] / 2")
+        first = self.edge(self.reads[0][0])
+        w(f"let m = time lt {first:.3f}e-9")
+        w("let hi = 0")
+        for n in lines_saved:
+            w(f"let hi = max(hi, vecmax(v({n}) * m))")
+        w("let wl_wake_mv = hi * 1000")
+        w("let pulse_mv = vecmax(v(x2.xcore.wp) * m) * 1000")
+        w("if done")
+        w("  echo wl_wake_mv = $&wl_wake_mv")
+        w("  echo pulse_mv = $&pulse_mv")
+        w("end")
+        w("* t_wake: RET falling to the first clock edge after RDY rises, the first that can take an access")
+        for k in (1, 2):
+            w(f"meas tran tret{k} when v(ret{k})=$&vh fall=1")
+            w(f"meas tran trdy{k} when v(rdy{k})=$&vh rise=1")
+            w(f"if (tret{k} > 0) & (trdy{k} > 0)")
+            w(f"  meas tran tedge{k} when v(clk)=$&vh rise=1 td=$&trdy{k}")
+            w(f"  let twk{k} = (tedge{k} - tret{k}) * 1e9")
+            w("end")
+        w("if done & (twk1 > 0)")
+        w("  echo t_wake_clk_high_ns = $&twk1")
+        w("end")
+        w("if done & (twk2 > 0)")
+        w("  echo t_wake_clk_low_ns = $&twk2")
+        w("end")
+        w("linearize")
+        w("let dt = time[1] - time[0]")
+        w("let vh = @vsupref[dc] / 2")
+        w("let ok = 0")
+        for k in (1, 2):
+            for j, (n, row, word, counted) in enumerate(self.reads):
+                ts = self.edge(n + 1) + 2.0
+                w(f"let ix = floor({ts:.3f}e-9 / dt + 0.5)")
+                w("let okr = 0")
+                for b in range(N):
+                    compare = "gt" if (word >> b) & 1 else "lt"
+                    w(f"let okr = okr + (v(q{k}_{b})[ix] {compare} vh)")
+                w("let ok = ok + okr")
+                w(f'echo "# memory x{k}, read at {ts:.1f} ns, row {row}, expected 0x{word:04X}: $&okr of 16 bits correct"')
+        w("if done")
+        w("  echo bits_correct = $&ok")
+        w("end")
+        w(".endc")
+        w(".end")
+        return "\n".join(lines) + "\n"
+
+
+def wake():
+    words = [0x5A5A ^ (r * 0x1111) for r in range(N)]
+    m = Wake("wake", "wake: two memories woken from 0 V on the switched domain, with the clock high and low, "
+             "inputs parked on a write of 0x0000 to row 0, then rows 0 and 15 read (64 bits)", words)
+    m.wakes = (14.0, 24.0)
+    m.seq = "gates_wake"
+    m.park(PARK)
+    m.read(0, words[0])
+    m.read(15, words[15])
+    return m
+
+
+def state_checks(w, rows, words, name):
+    """Count the cells of ROWS that hold WORDS at the last time point, from their storage nodes."""
+    w(f"let {name} = 0")
+    w("let n = length(time) - 1")
+    for r in rows:
+        for b in range(N):
+            compare = "gt" if (words[r] >> b) & 1 else "lt"
+            w(f"let {name} = {name} + (v({cell(r, b, 'q')})[n] {compare} vh)")
+
+
+class RetWindow(March):
+    """RET swept across a write cycle (offset tret in ns from the rising edge that registers the write)."""
+
+    def text(self):
+        tend = self.tend
+        lines = []
+        w = lines.append
+        w(f"* {self.title}")
+        w("* Generated by tools/march.py (make benches); not hand-written.")
+        lines += HEAD + SEQ[self.seq]
+        self.supplies(w)
+        self.stimulus(w, tend)
+        self.start_state(w)
+        saves = [cell(r, b, "q") for r in range(N) for b in range(N)]
+        w(".save " + " ".join(f"v({n})" for n in saves))
+        w(OPTIONS[self.seq])
+        w(".control")
+        guard_before(w)
+        w(f"tran 0.1n {tend:.3f}n 0 1n")
+        guard_after(w, tend)
+        w("let vh = @vsupref[dc] / 2")
+        kept = [r for r in range(N) if r not in (self.row, self.next_row)]
+        state_checks(w, kept, self.start, "kept_bits")
+        new = list(self.start)
+        new[self.row] = self.word
+        new[self.next_row] = self.next_word
+        state_checks(w, [self.row], new, "row_new_bits")
+        state_checks(w, [self.row], self.start, "row_old_bits")
+        state_checks(w, [self.next_row], new, "next_new_bits")
+        state_checks(w, [self.next_row], self.start, "next_old_bits")
+        w("if done")
+        for name in ("kept_bits", "row_new_bits", "row_old_bits", "next_new_bits", "next_old_bits"):
+            w(f"  echo {name} = $&{name}")
+        w("end")
+        w(".endc")
+        w(".end")
+        return "\n".join(lines) + "\n"
+
+
+def ret_window():
+    words = [0x5A5A ^ (r * 0x1111) for r in range(N)]
+    m = RetWindow("ret_window", "ret_window: RET rises tret ns after the rising edge that registers a write of row 5; "
+                  "the next edge offers a write of row 9", words)
+    m.row, m.word = 5, words[5] ^ 0xFFFF
+    m.next_row, m.next_word = 9, words[9] ^ 0xFFFF
+    m.add()
+    m.write(m.row, m.word)
+    m.write(m.next_row, m.next_word)
+    m.add()
+    t_edge = m.edge(1)
+    m.ret = [(0.0, 0)]
+    m.ret_param = t_edge
+    m.tend = t_edge + 85.0
+    return m
+
+
+class IdleHold(March):
+    """An awake memory left idle for 20 us, the clock running or stopped (parameter clock), then checked."""
+
+    def text(self):
+        tend = self.tend
+        lines = []
+        w = lines.append
+        w(f"* {self.title}")
+        w("* Generated by tools/march.py (make benches); not hand-written.")
+        lines += HEAD + SEQ[self.seq]
+        self.supplies(w)
+        self.stimulus(w, tend)
+        self.start_state(w)
+        saves = [cell(r, b, "q") for r in range(N) for b in range(N)] + [f"q{i}" for i in range(N)]
+        saves += [f"x1.xcore.xar.vddc{r}" for r in range(N)]
+        w(".save " + " ".join(f"v({n})" for n in saves))
+        w(OPTIONS[self.seq])
+        w(".control")
+        guard_before(w)
+        w(f"tran 1n {tend:.3f}n 0 5n")
+        guard_after(w, tend)
+        w("let vh = @vsupref[dc] / 2")
+        w(f"let m = time lt {self.edge(self.reads[0][0]):.3f}e-9")
+        w("let lowest = 10")
+        for r in range(N):
+            w(f"let lowest = min(lowest, vecmin(v(x1.xcore.xar.vddc{r}) + 10 * (1 - m)))")
+        w("let vddc_min_mv = lowest * 1000")
+        state_checks(w, range(N), self.start, "data_bits")
+        w("if done")
+        w("  echo vddc_min_mv = $&vddc_min_mv")
+        w("  echo data_bits = $&data_bits")
+        w("end")
+        self.bits(w)
+        w(".endc")
+        w(".end")
+        return "\n".join(lines) + "\n"
+
+
+def idle_hold():
+    m = IdleHold("idle_hold", "idle_hold: an awake memory idle 20 us with the clock running (clock = 1) or stopped "
+                 "(clock = 0), then read", [cb(r) for r in range(N)])
+    m.ret = [(0.0, 0)]
+    hold = 20000.0
+    while m.edge(len(m.cycles)) < hold:
+        m.add()
+    m.idle_clock = (T0, m.edge(len(m.cycles)) - T)
+    m.read(0, cb(0))
+    m.read(15, cb(15))
+    m.add()
+    m.tend = m.edge(len(m.cycles)) + 5.0
     return m
 
 
 def main():
     root = Path(__file__).resolve().parent.parent
-    out = {"march_cb": march_cb(), "march_aid": march_aid(), "retention": retention()}
+    decks = {"march_cb": march_cb(), "march_aid": march_aid(), "retention": retention(), "wake": wake(), "ret_window": ret_window(), "idle_hold": idle_hold()}
     check = "--check" in sys.argv
     bad = 0
-    for name, m in out.items():
-        p = root / "benches" / f"{name}.sp"
-        txt = m.text()
+    for name, m in decks.items():
+        path = root / "benches" / f"{name}.sp"
+        text = m.text()
         if check:
-            if not p.exists() or p.read_text() != txt:
-                print(f"{p} differs from what tools/march.py writes", file=sys.stderr)
+            if not path.exists() or path.read_text() != text:
+                print(f"{path} differs from what tools/march.py writes", file=sys.stderr)
                 bad = 1
+            else:
+                print(f"{path.name}: as generated")
         else:
-            p.write_text(txt)
+            path.write_text(text)
+            print(f"wrote {path}")
     return bad
 
 

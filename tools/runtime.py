@@ -1,16 +1,12 @@
 #!/usr/bin/env python3
-"""Prints how long a bench's ngspice runs took, as signoff's run folders record it.
-
-signoff writes each run's command line (run.log.cmd) when the run starts and its log (run.log) as it runs;
-the time between the two files' last changes is the run's wall time. Usage:
-
-    python3 tools/runtime.py OUT_DIR BENCH CORNER [CORNER ...]
-
-OUT_DIR is signoff's output folder (build/signoff/blarik). Fails (exit 1) when a corner has no finished run.
-"""
+"""Run times of signoff's ngspice runs."""
 import re
 import sys
 from pathlib import Path
+
+USAGE = """usage:
+    python3 tools/runtime.py OUT_DIR BENCH CORNER [CORNER ...]   each run of BENCH at CORNER
+    python3 tools/runtime.py --total OUT_DIR [OUT_DIR ...]       core-minutes of every run, by bench"""
 
 
 def runs(out, bench, corner):
@@ -27,6 +23,7 @@ def runs(out, bench, corner):
 
 
 def seconds(folder):
+    """Wall time of one run: from its command line to the last write of its log."""
     cmd = folder / "run.log.cmd"
     log = folder / "run.log"
     if not log.is_file():
@@ -34,11 +31,7 @@ def seconds(folder):
     return log.stat().st_mtime - cmd.stat().st_mtime
 
 
-def main(argv):
-    if len(argv) < 4:
-        print(__doc__.strip().splitlines()[-3], file=sys.stderr)
-        return 2
-    out, bench, corners = argv[1], argv[2], argv[3:]
+def per_corner(out, bench, corners):
     bad = 0
     for corner in corners:
         folders = runs(out, bench, corner)
@@ -55,6 +48,42 @@ def main(argv):
                 continue
             print(f"{bench} {folder.name}: {s / 60:.1f} min ({s:.0f} s)")
     return bad
+
+
+def total(outs):
+    """Sum every run folder's time, by the bench that its folder sits under."""
+    by_bench = {}
+    bad = 0
+    for out in outs:
+        cmds = sorted(Path(out).rglob("run.log.cmd"))
+        if not cmds:
+            print(f"{out}: no run folder", file=sys.stderr)
+            bad = 1
+        for cmd in cmds:
+            try:
+                s = seconds(cmd.parent)
+            except ValueError as error:
+                print(error, file=sys.stderr)
+                bad = 1
+                continue
+            key = f"{Path(out).name}:{cmd.parent.parent.name}"
+            count, sum_s = by_bench.get(key, (0, 0.0))
+            by_bench[key] = (count + 1, sum_s + s)
+    grand = 0.0
+    for key, (count, sum_s) in sorted(by_bench.items(), key=lambda kv: -kv[1][1]):
+        print(f"{key}: {count} runs, {sum_s / 60:.1f} core-min")
+        grand += sum_s
+    print(f"simulation core-minutes: {grand / 60:.1f}")
+    return bad
+
+
+def main(argv):
+    if len(argv) >= 3 and argv[1] == "--total":
+        return total(argv[2:])
+    if len(argv) < 4:
+        print(USAGE, file=sys.stderr)
+        return 2
+    return per_corner(argv[1], argv[2], argv[3:])
 
 
 if __name__ == "__main__":

@@ -1,0 +1,158 @@
+Design review
+=============
+
+Blarik's plan was reviewed by reading before any circuit existed (DR-1 to DR-9), once more against the
+specification (R2-1 to R2-3), and its first whole circuit was measured and reviewed again (R3-1 to R3-7),
+which brought the two supply domains. Each finding below names its failing case, its severity, the fix or
+the reason for none, the run or test that covers it, and its status.
+
+Severity: *high* means a wrong bit, a missed limit or a row that cannot pass; *medium* a margin or timing
+lost at some corner; *low* a bench or budget fault with no effect on the silicon.
+
+The sign-off run is ``signoff run signoff/blarik.toml`` (with ``signoff/column.toml`` for the drawn column)
+in CI; its report lists every row at every corner. Runs named as ``signoff sim`` were made while designing.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - DR-1
+     - back-to-back writes: the next word reaches the write bitlines while the last write wordline is high
+     - high
+     - the write is self-timed in the write assist: WP ends after tw, before the next rising edge
+     - march_cb ``wwl_data_gap_ns`` (rows wwl_data_gap, wwl_data_gap_high_supply) with the checkerboard
+   * - DR-2
+     - a one-bit write misses the float window: the supply collapse depends on the data
+     - high
+     - CLR holds both write bitlines low while the row floats, so all 16 cells collapse VDDC
+     - write_margin bisects one-flip (both polarities) and all-flip writes, worst of 50 samples (row
+       write_margin)
+   * - DR-3
+     - the float pulse rested high: VDDC of the addressed row floats in idle
+     - high
+     - CLR, FLT and WP are active high and rest low
+     - write_margin ``flt_rest_mv`` and ``restore_lead_ns`` (rows flt_rest, restore_lead); ``make idle_hold``
+       (doc/idle_hold.md)
+   * - DR-4
+     - the read path returned the complement of the stored bit
+     - high
+     - the read stack is gated by Q, the sense and latch do not invert
+     - read_access and every march's ``bits_correct``
+   * - DR-5
+     - a running clock in retention, and a sequencer outside the measured supply
+     - high
+     - the clock gate stops the clock at RET; the sequencer, in the kit's cells, sits on VDDP
+     - retention bench with the clock stopped and running (rows retention_current_typ, retention_current_max)
+   * - DR-6
+     - RET during a write's float leaves the row neither old nor new
+     - high
+     - a started pulse completes; the assist and the write drivers are blocked by ISO, not RET (R3-2)
+     - ``make ret_window`` (doc/ret_window.md)
+   * - DR-7
+     - CI time of the whole-circuit runs
+     - low
+     - only measured nodes saved, every edge set, retention from a settled state; see the run-time notes in
+       doc/design-notes.md
+     - ``.ci/run`` prints each bench's core-minutes; over budget, listed in signoff/pending (march_time)
+   * - DR-8
+     - CI time of the write-margin mismatch runs
+     - low
+     - bisection by ``alter`` between transient runs, one judged cell a sample
+     - write_margin run time in ``.ci/run``; listed in signoff/pending (write_margin_time) while over 10 s
+   * - DR-9
+     - the model's read access misses 15% at the cold corners
+     - medium
+     - the model predicts the cells it is compared with
+     - model_read_access, with the model (signoff/pending: model)
+
+Review against the specification
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - R2-1
+     - RET released while CLK is high: the sequencer sees an extra edge and a parked write overwrites row 0
+     - high
+     - the clock gate's enable latch is set only while CLK is low with ISO low; the first edge after wake
+       takes no access
+     - march_cb ``wake_bits`` (row wake_clock_high), march_aid ``wake_bits`` (row wake_clock_low), wake
+       bench (row wake_from_off)
+   * - R2-2
+     - retention entered during a read leaves the read bitlines floating with the periphery powered
+     - medium
+     - first cut: RET forces the keeper on. With the two supply domains the read periphery is unpowered in
+       retention and RBL rests near 0 V, which no cell sees, since the read port is decoupled; the row
+       retention_from_read_rbl, which measured RBL held at 0.6 V, no longer applies and was replaced by
+       retention_lines_low
+     - retention bench ``wl_ret_mv``; the wake bench reads back after the periphery powers up from 0 V
+   * - R2-3
+     - nothing makes LEN close before the precharge starts
+     - medium
+     - interlock in the read periphery: the local precharge gate is OR(PRE_N, LEN, RET)
+     - read_access ``len_lead_ns`` with PRE_N 300 ps before LEN (row len_lead)
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - R3-1
+     - retention current at ff 85 C: 1043 nA against 1 uA, with the sequencer not counted
+     - high
+     - two supply domains: the periphery and the sequencer on VDDP, switched off by cells/pwrctl.spice;
+       clamps, isolation
+     - retention bench, the sequencer as the kit's cells on VDDP (rows retention_current_typ,
+       retention_current_max)
+   * - R3-2
+     - RET during a write pulse: the drivers went hi-Z at RET while the pulse ran on
+     - high
+     - the write drivers and the assist are blocked by ISO, which rises after the longest write
+     - ``make ret_window``
+   * - R3-3
+     - a write registered just before RET was dropped
+     - high
+     - RET stops the gated clock at once, so the registered write runs its clock-low half and completes
+     - ``make ret_window``
+   * - R3-4
+     - the retention budget left out the always-on logic
+     - medium
+     - budget of 500 nA at ff 85 C and 10 nA at tt with the controller, clamps' driver, isolation and clock
+       gate counted
+     - retention bench
+   * - R3-5
+     - no run woke the switched domain from 0 V
+     - high
+     - wake bench: two memories from 0 V, clock high and low, the assist's pulse latch leaning set
+     - rows wake_from_off and wake_lines_low at every corner
+   * - R3-6
+     - the retention bench charged the IP with its own output loads
+     - low
+     - the bench's drivers and loads on supplies of their own (VIO, VLD)
+     - benches/retention.sp, read at review
+   * - R3-7
+     - a stopped march printed a figure (384 bits) from samples past its end
+     - medium
+     - the end time is taken before ``linearize`` and kept; the stop at fs_hot is mended at its cause
+     - tests/test_march_guard.py (a deck stopped on purpose prints no figure); march_cb at fs_hot, 0.8 V

@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Sweep reports for ret_window and idle_hold.
+
+    python3 tools/sweeps.py ret_window SIM_DIR [SIM_DIR ...]
+    python3 tools/sweeps.py idle_hold SIM_DIR
+    python3 tools/sweeps.py crossings SIM_DIR [SIM_DIR ...]
+
+SIM_DIR is a `signoff sim` output folder (build/signoff/blarik.sim.BENCH). Prints a Markdown table of every
+run found and exits 1 when any run failed its check or printed no figure.
+"""
+import datetime
+import re
+import sys
+from pathlib import Path
+
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (-?[0-9.]+(?:e[+-]?[0-9]+)?)\s*$", re.I)
+
+
+def figures(log):
+    values = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def runs(sim_dir, bench):
+    folder = Path(sim_dir) / "spec" / bench
+    if not folder.is_dir():
+        raise SystemExit(f"{folder}: no run folder")
+    found = []
+    for run in sorted(folder.iterdir()):
+        log = run / "run.log"
+        if not log.is_file():
+            found.append((run.name, None))
+            continue
+        found.append((run.name, figures(log)))
+    if not found:
+        raise SystemExit(f"{folder}: no runs")
+    return found
+
+
+def settings(name):
+    """Corner and the --at values from a run folder's name (ss_cold_tret_-0.5_vdd_0.8)."""
+    parts = {}
+    for key in ("tret", "vdd", "clock"):
+        match = re.search(rf"_{key}_(-?[0-9.e+-]+?)(?=_[a-z]|$)", name)
+        if match:
+            parts[key] = float(match.group(1))
+    corner = re.split(r"_(?:tret|vdd|clock)_", name)[0]
+    return corner, parts
+
+
+def ret_window(dirs):
+    rows = []
+    bad = 0
+    for sim_dir in dirs:
+        for name, values in runs(sim_dir, "ret_window"):
+            corner, at = settings(name)
+            tret = at.get("tret")
+            vdd = at.get("vdd", "")
+            keys = ("kept_bits", "row_new_bits", "row_old_bits", "next_new_bits", "next_old_bits")
+            if values is None or any(k not in values for k in keys) or tret is None:
+                rows.append((corner, vdd, tret, "-", "-", "-", "no value"))
+                bad += 1
+                continue
+            row5 = "new" if values["row_new_bits"] == 16 else "old" if values["row_old_bits"] == 16 else "mixed"
+            row9 = "new" if values["next_new_bits"] == 16 else "old" if values["next_old_bits"] == 16 else "mixed"
+
+            # judge: untouched rows intact; row 5 new once RET follows its edge, old before; row 9 never taken
+            # before its edge at +20 ns; within 0.5 ns of an edge either whole word is accepted
+            ok = values["kept_bits"] == 14 * 16 and "mixed" not in (row5, row9)
+            if tret >= 0.5 and row5 != "new":
+                ok = False
+            if tret <= -0.5 and row5 != "old":
+                ok = False
+            if tret <= 19.5 and row9 != "old":
+                ok = False
+            bad += not ok
+            rows.append((corner, vdd, tret, int(values["kept_bits"]), row5, row9, "pass" if ok else "FAIL"))
+    rows.sort(key=lambda r: (r[0], str(r[1]), r[2] if r[2] is not None else 0))
+    print("| corner | vdd (V) | RET after the write's edge (ns) | bits of the 14 other rows kept (of 224) "
+          "| row 5 (written) | row 9 (offered next) | result |")
+    print("|---|---|---|---|---|---|---|")
+    for r in rows:
+        print("| " + " | ".join(str(x) for x in r) + " |")
+    print(f"\n{len(rows)} runs, {bad} failed or gave no value.")
+    return 1 if bad else 0
+
+
+def idle_hold(dirs):
+    rows = []
+    bad = 0
+    for sim_dir in dirs:
+        for name, values in runs(sim_dir, "idle_hold"):
+            corner, at = settings(name)
+            keys = ("data_bits", "bits_correct", "vddc_min_mv")
+            if values is None or any(k not in values for k in keys):
+                rows.append((corner, at.get("vdd", ""), at.get("clock", ""), "-", "-", "-", "no value"))
+                bad += 1
+                continue
+            ok = values["data_bits"] == 256 and values["bits_correct"] == 32
+            bad += not ok
+            rows.append((corner, at.get("vdd", ""), "running" if at.get("clock") else "stopped",
+                         int(values["data_bits"]), int(values["bits_correct"]), f"{values['vddc_min_mv']:.1f}",
+                         "pass" if ok else "FAIL"))
+    print("| corner | vdd (V) | clock | cells holding their data (of 256) | bits read back (of 32) "
+          "| lowest VDDC (mV) | result |")
+    print("|---|---|---|---|---|---|---|")
+    for r in rows:
+        print("| " + " | ".join(str(x) for x in r) + " |")
+    print(f"\n{len(rows)} runs, {bad} failed or gave no value.")
+    return 1 if bad else 0
+
+
+# limits that a crossing is held to: the rows of signoff/blarik.toml that the bench prints for
+CROSSING_LIMITS = {
+    "hold_snm": {"snm_mv": (60, None)},
+    "write_margin": {"wm_mv": (100, None), "restore_lead_ns": (1, None)},
+    "read_access": {"t_wl_q_ns": (None, 8), "len_lead_ns": (0, None)},
+    "pwrctl": {"vddp_drop_pct": (None, 5), "vddp_at_wake_pct": (90, None), "sleep_lead_ns": (0, None)},
+}
+
+
+def crossings(dirs):
+    rows = []
+    bad = 0
+    for sim_dir in dirs:
+        spec = Path(sim_dir) / "spec"
+        if not spec.is_dir():
+            raise SystemExit(f"{spec}: no run folder")
+        for bench_dir in sorted(p for p in spec.iterdir() if p.is_dir()):
+            bench = bench_dir.name
+            limits = CROSSING_LIMITS.get(bench, {})
+            for name, values in runs(sim_dir, bench):
+                if values is None or not values:
+                    rows.append((bench, name, "no figure", "FAIL"))
+                    bad += 1
+                    continue
+                if bench == "hold_snm" and "_vret_0.45" in name:
+                    checks = {"snm_mv": (1, None)}
+                else:
+                    checks = limits
+                missing = [k for k in checks if k not in values]
+                failed = [k for k, (lo, hi) in checks.items() if k in values and
+                          ((lo is not None and values[k] < lo) or (hi is not None and values[k] > hi))]
+                shown = ", ".join(f"{k} {values[k]:.4g}" for k in checks if k in values)
+                verdict = "pass"
+                if missing or failed:
+                    verdict = "FAIL: " + ", ".join(failed + [f"{k} missing" for k in missing])
+                    bad += 1
+                rows.append((bench, name, shown, verdict))
+    print("| bench | run (corner, temperature, supply) | figures | result |")
+    print("|---|---|---|---|")
+    for r in rows:
+        print("| " + " | ".join(str(x) for x in r) + " |")
+    print(f"\n{len(rows)} runs, {bad} failed or gave no figure.")
+    return 1 if bad else 0
+
+
+def main(argv):
+    if len(argv) < 3 or argv[1] not in ("ret_window", "idle_hold", "crossings"):
+        print(__doc__.strip().splitlines()[2], file=sys.stderr)
+        return 2
+    print(f"reading {', '.join(argv[2:])}", file=sys.stderr)
+    title = {"ret_window": "RET across a write cycle", "idle_hold": "Idle hold",
+             "crossings": "Crossings"}[argv[1]]
+    print(f"# {title}\n")
+    print(f"Generated by tools/sweeps.py from the `signoff sim` runs of `make {argv[1]}` (the extracted column), "
+          f"{datetime.date.today().isoformat()}.\n")
+    report = {"ret_window": ret_window, "idle_hold": idle_hold, "crossings": crossings}[argv[1]]
+    return report(argv[2:])
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,7 +1,8 @@
 # Design notes
 
 Each design failure met on the way: what failed, the cause, the fix, and the run that showed it.
-Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, on the date given.
+Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, on the date given. Notes marked
+"open" are listed in signoff/pending.
 
 ## Hold margin extractor threw away a real lobe at ss_cold (2026-12-23)
 - Failed: `signoff sim signoff/blarik.toml hold_snm --corner ss_cold` printed `snm_mv = 0` for 17 of 50
@@ -136,3 +137,47 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
 - Fix planned: settle long enough at the cold corners (or start the retention windows from a .ic state at
   0.6 V, as the plan's retention bench does) before the current is averaged.
 - Status: signoff/pending (blarik:spec:retention_current_max).
+
+## Gate-level sequencer stops the whole-circuit transient (2026-12-24)
+- Failed: march_aid with the sequencer as the kit's cells (tools/seq_netlist.py) stopped with "timestep too
+  small" at tt: at 62.8 ns (trapezoidal rule, node xiclk.net1), at 53.4 ns (gear) and at 148 ns (trapezoidal,
+  with the switched domain), each time with the bench's clock or RET input buffer named. Hand-run copies of
+  the signoff deck, /tmp run folders, 2026-12-24.
+- Cause: the saved node voltages before the stop showed a point-to-point oscillation of 0.32 V on the
+  internal gate node (GP) of the clock buffer's first stage and of 4 mV on the clock inverters of all 23
+  flip-flops: the PSP model's internal gate node, with no gate resistance (rfmode=0), is stiff, and the
+  transistor-level clock tree of the sequencer keeps exciting it. The same deck with the sequencer's RTL
+  under d_cosim ran through the same point (170 ns, trapezoidal rule), and so did the gate-level deck with
+  method=gear and reltol=1e-4, which the kit's notes name for this (6.5 min against 3.1 min).
+- Fix: the marches and the sweeps keep the RTL under d_cosim (rtl/seq_cosim.spice), as the architecture
+  plans; the retention bench, where nothing switches, and the wake bench use the gate netlist, the wake bench
+  with gear and reltol=1e-4. The input bridges now switch at 40% and 60% of vdd instead of both at 50%.
+
+## The first operating point took minutes (2026-12-24)
+- Failed: with the two supply domains, the operating point of march_aid and wake went to gmin stepping and
+  had not converged after 4 minutes at tt (the write drivers' bitlines float while ISO is high, and with
+  VDDP at 0 V the whole switched domain does).
+- Fix: each whole-circuit deck sets the switched supply by .ic, at vdd for the marches (a wake after a short
+  retention) and at 0 V for retention and wake. The gmin stepping still runs; the op-by-transient fallback of
+  ngspice (`optran`) found the point in about a minute in hand-run copies.
+
+## The wake bench took the parked write (2026-12-24)
+- Failed: the first wake deck read 8 of 16 bits of row 0 in both memories at tt (`signoff sim ... wake`).
+- Cause: a bench fault, not the circuit's: the inputs stayed parked on a write of 0x0000 to row 0 for five
+  edges, and the memory, awake after about 56 ns, took the write at the second edge after its wake edge as
+  it should.
+- Fix: a parked write is offered only until the bench sees RDY high (WE = WE_s or (WEP_s and not RDY), kit
+  gates on the bench's supply), as a system that waits for RDY would. The first edge after wake still sees
+  the parked write and must not take it.
+
+## Extracted column: node names and read timing (2026-12-24)
+- The extracted column is flat: a cell's storage node is xb3_q, not xb3.q, so every .ic and probe into the
+  column was renamed; a deck run with --schematic would not find them.
+- Read access on the extracted column at tt: 2.17 ns (1.36 ns on the first schematic), and len_lead_ns 4.04
+  (1.04): the drawn precharge gate is slower (`signoff sim signoff/blarik.toml read_access --corner tt
+  --samples 0`, 2026-12-24).
+
+## The bench's output loads in the retention current (2026-12-24)
+- Failed: R3-6. The 17 buffers that load Q and RDY sat on the IP's VDD in the retention bench.
+- Fix: every whole-circuit deck puts the inputs' drivers on VIO and the outputs' loads on VLD, two supplies
+  of the bench's own that follow VDD; i(VDD) is the IP's alone.

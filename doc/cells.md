@@ -1,0 +1,280 @@
+# Blarik leaf cells
+
+Blarik is built from six hand-written leaf cells in cells/. Each column holds 16 bit cells, one row header,
+one write driver and one read periphery. The row decoder and the write assist are placed once. A write floats
+the selected row's cell supply (VDDC) while both write bitlines are held low, then drives the word and restores
+the supply, so the cell needs no beta ratio. A read turns on a two-NMOS stack that discharges the read bitline
+(RBL) when the cell stores a 1.
+
+Unless a run is named, the figures below come from simulations of the schematic during the design phase of
+the first circuit (2026-12-23), at the corner given. "ss -20 C" is the ss_cold corner and "ff 85 C" the
+ff_hot corner. All devices are sg13_lv MOS of IHP SG13G2.
+
+## Supply domains
+
+The cells sit on two supplies. VDD is retained and stays up through retention. VDDP is switched by the
+retention controller (cells/pwrctl.spice) and is off in retention.
+
+| cell | supply | in retention |
+|---|---|---|
+| bitcell | VDDC for the inverters, VDD for the PMOS n-wells | holds its data at 0.6 V |
+| hdr | VDD | on, so VDDC follows VDD |
+| wdrv | VDDP | off, bitlines hi-Z |
+| rdper | VDDP | off |
+| rowdec | VDDP | off, every WWL, RWL and HFLT clamped low |
+| wassist | VDDP | off |
+
+Two signals mark retention. RET is the retention input and rises first. ISO comes from the retention
+controller after its entry delay, and VDDP is switched off only once ISO is high. At wake, RET falls, VDDP
+comes back, and ISO falls after the wake delay. RET is used where the cell must act while VDDP is still up
+(the read periphery and the read wordlines). ISO is used where an input must be ignored while VDDP is off or
+ramping (the write driver, the write assist and the decoder's clamps).
+
+## Bit cell (bitcell)
+
+| port | direction | function |
+|---|---|---|
+| WBL, WBLB | in | write bitlines, to Q and QB through the write access NMOS |
+| RBL | out | read bitline, discharged on a read of a stored 1 |
+| WWL | in, active high | write wordline |
+| RWL | in, active high | read wordline |
+| VDDC | supply | the row's cell supply, from the header |
+| VDD | supply | retained supply, PMOS n-wells only |
+| VSS | ground | |
+
+A stored 1 is Q high. The read stack is gated by Q under an RWL NMOS, so a stored 1 discharges RBL and the
+read path needs no inversion. The n-wells of the pull-ups sit on VDD rather than VDDC, so their bodies never
+forward-bias while VDDC floats.
+
+| devices | size | reason |
+|---|---|---|
+| pull-ups | 0.3u/0.13u | trip point near mid-supply at 0.6 V against the 0.2u NMOS. L 0.13u is the least-leaking PMOS length that still matches to about 11 mV |
+| pull-downs | 0.2u/0.13u | Vt sigma of about 24 mV at an off-current of 0.5 nA (ff 85 C). This kit's NMOS leak more as L grows (halo implant) |
+| write access | 0.15u/0.13u | minimum, because a collapse write needs no beta ratio |
+| read stack | 0.3u/0.13u each | about 15 uA at 0.8 V, ss -20 C, which pulls RBL (about 20 fF) down 0.4 V in under 1 ns. The series pair keeps an unselected cell's leak onto RBL in the pA range |
+
+## Row header (hdr)
+
+| port | direction | function |
+|---|---|---|
+| HFLT | in, active high | floats VDDC for a collapse write, rests low |
+| VDDC | out | the row's cell supply |
+| VDD | supply | retained supply |
+
+The header is one PMOS from VDD to VDDC. It is on in idle and in retention. Its width (1.2u) restores VDDC,
+with 16 cells and about 20 fF of wire, from the collapsed level to 90% of 0.8 V in under 1 ns at ss -20 C
+while the cells regenerate. L is minimum for speed, since the header is off only for the few ns of a write.
+
+## Write driver (wdrv)
+
+| port | direction | function |
+|---|---|---|
+| D | in | data bit of the column |
+| WEN | in, active high | drive D onto the bitlines |
+| CLR | in, active high | pull both bitlines low (collapse phase of a write) |
+| ISO | in, active high | both bitlines hi-Z, from the retention controller |
+| WBL, WBLB | out | write bitlines |
+| VDDP, VSS | supply | switched supply, ground |
+
+| WEN | CLR | ISO | WBL | WBLB |
+|---|---|---|---|---|
+| 0 | 0 | 0 | hi-Z | hi-Z |
+| 1 | 0 | 0 | D | /D |
+| x | 1 | 0 | 0 | 0 |
+| x | x | 1 | hi-Z | hi-Z |
+
+Each bitline has its own PMOS and NMOS output device, driven by a small gate network:
+
+- en = WEN . /CLR . /ISO and nclr = /(CLR . /ISO)
+- pu1 = /(en . D) and pu2 = /(en . /D), the PMOS gates (low pulls up)
+- pd1 = /(nclr . pu2) and pd2 = /(nclr . pu1), the NMOS gates (high pulls down)
+
+Note that ISO overrides CLR as well as WEN.
+
+| devices | size | reason |
+|---|---|---|
+| logic | NMOS 0.3u, PMOS 0.45u | a few fF inside the cell. L is 0.13u throughout, where this kit's NMOS leak least |
+| en, series PMOS | 0.9u | keeps the rise of en near that of the inverters |
+| nclr, series NMOS | 0.6u | the CLR path sets the start of the collapse |
+| output NMOS | 0.8u | each bitline carries 16 access junctions and about 10 fF of wire (about 15 fF), pulled to 0 in about 0.2 ns at 0.8 V, ss -20 C |
+| output PMOS | 1.6u (2 fingers) | matches the NMOS upward |
+
+## Read periphery (rdper)
+
+| port | direction | function |
+|---|---|---|
+| RBL | in/out | read bitline, precharged and sensed here |
+| PRE_N | in, active low | precharge while the clock is high |
+| LEN | in, active high | latch transparent |
+| RET | in, active high | retention, turns the precharge off, forces the keeper on and holds the latch |
+| Q | out | the stored bit |
+| VDDP, VSS | supply | switched supply, ground |
+
+The local precharge gate is pcg = OR(PRE_N, LEN, RET), and the precharge is on while pcg is low. PRE_N low
+therefore precharges RBL only once LEN is low here too, and the latch has closed before RBL recovers. This
+interlock holds even when PRE_N arrives ahead of LEN.
+
+The sense is a high-skew NOR2, so = NOR2(RBL, RET). Because a stored 1 discharges RBL, the sense output is
+the stored bit. The keeper is switched by so. It is on while RBL is high and turns off once so has risen.
+RET holds so low, which forces the keeper on whatever RBL did. A retention entered right after a read of 1
+therefore brings RBL back to VDDP while VDDP is still up, and RBL can cross mid-supply without a crowbar
+current in the sense.
+
+The latch is transparent while LEN is high and RET is low (Q = so), and holds while LEN is low or RET is high.
+RET cuts the latch's input pull-up directly, ahead of so falling.
+
+| devices | size | reason |
+|---|---|---|
+| precharge gate, series PMOS | 0.15u/0.5u | pcg falls about 1 ns after LEN falls (1.5 ns at ss -20 C), when the read wordline, which falls through the decoder at the same clock edge, is down. A precharge against a still-open read stack took 40% more RBL charge at tt. The NMOS and the inverter turn the precharge off fast when PRE_N rises |
+| precharge | 0.6u | restores RBL (about 16 fF) from 0 to 90% of 0.8 V in about 1.5 ns at ss -20 C, within the 8 ns of the clock-high phase |
+| keeper | 0.15u/2u with its gate on VSS, switched by a 0.15u/0.13u PMOS on so | see the keeper table below |
+| sense PMOS | 0.6u each (4 fingers), against 0.15u NMOS | high trip point, so so rises early as RBL falls |
+| latch pull-down | 0.6u | qb falling is the read-1 path |
+| latch feedback | minimum | it only holds qb |
+| output | PMOS 0.6u (4 fingers), NMOS 0.45u | Q drives a kit buffer input and about 3 fF of wire. The PMOS sets the read-1 edge |
+
+Other devices are 0.15u NMOS and 0.15u or 0.3u PMOS at L 0.13u. The wide PMOS are drawn as 0.15u fingers
+(ng=4) because in this kit a 0.15u finger leaks about a third as much per um as a wide device and drives no
+less.
+
+The keeper current at RBL = VDDP/2 is compared with the read stack and with the leakage of the unselected cells:
+
+| corner | keeper | against | ratio |
+|---|---|---|---|
+| ss -20 C | 0.50 uA | read stack 5.9 uA | 12x weaker |
+| sf -20 C | 0.95 uA | read stack 7.6 uA | 8x weaker |
+| ff 85 C, 1.2 V | 2.4 uA | 7.5 nA leaked by 15 unselected cells holding 1 | 300x stronger |
+
+The cell leaks about 20 pA at 0.6 V, tt 27 C. That figure was taken while the cell sat on the retained supply.
+On VDDP the read periphery is off in retention and draws none of it there.
+
+## Row decoder (rowdec)
+
+| port | direction | function |
+|---|---|---|
+| AQ0 to AQ3 | in | registered row address |
+| RWLEN | in, active high | read wordline enable |
+| WP | in, active high | write pulse, from the write assist |
+| FLT | in, active high | float pulse, from the write assist |
+| RET | in, active high | blocks every read wordline |
+| ISO | in, active high | clamps every output low |
+| RWL0 to RWL15 | out, active high | read wordlines |
+| WWL0 to WWL15 | out, active high | write wordlines |
+| HFLT0 to HFLT15 | out, active high | header floats, resting low |
+| VDDP, VSS | supply | switched supply, ground |
+
+The decoder is static CMOS. Two 2:4 predecoders built from NOR2 gates decode AQ1 AQ0 into pl0 to pl3 and
+AQ3 AQ2 into ph0 to ph3, and row r = 4h + l is selected by ph[h] and pl[l]. Each output is a NAND3 row gate
+with an inverter driver:
+
+- WWL[r] = WP . sel(r)
+- HFLT[r] = FLT . sel(r)
+- RWL[r] = RWLEN . /RET . sel(r)
+
+RET blocks the read wordlines from the start of retention, while VDDP is still up. Once ISO is high, an NMOS
+clamp on every WWL, RWL and HFLT holds the line low. The clamps are needed because the drivers float while
+VDDP is off, and a driver can power up high as VDDP comes back before ISO falls.
+
+| devices | size | reason |
+|---|---|---|
+| address inverters | NMOS 0.3u, PMOS 0.45u | two predecode gates each |
+| predecode NOR2 | NMOS 0.3u, series PMOS 1.2u | twelve NAND3 inputs (about 12 fF with wire), with a rise near the NMOS fall |
+| read enable NOR2 | NMOS 0.6u, series PMOS 1.8u | 16 NAND3 inputs |
+| row gate NAND3 | NMOS 0.6u (three in series), PMOS 0.45u | |
+| WWL driver | NMOS 0.5u, PMOS 1.0u | 32 access gates and about 40 um of wire (about 15 fF) |
+| RWL driver | NMOS 0.5u, PMOS 1.0u | 16 read-access gates and about 40 um of wire |
+| HFLT driver | NMOS 0.3u, PMOS 0.6u | one 1.2u header gate and the wire to its column |
+| WWL and RWL clamps | 2u | beat the 1u driver PMOS to under 10% of VDD at ff, 1.2 V |
+| HFLT clamps | 1.2u | against the 0.6u header driver |
+
+The clamps came with the two supply domains, after the first circuit, and the clamp figure names no run.
+
+## Write assist (wassist)
+
+| port | direction | function |
+|---|---|---|
+| WWLEN | in, active high | starts a write pulse, rises at the falling clock edge of a write cycle |
+| ISO | in, active high | blocks a new pulse but never cuts a started one |
+| CLR | out, active high | both write bitlines low (write drivers), collapses VDDC |
+| FLT | out, active high | float the row's cell supply (row decoder, HFLT = FLT . sel) |
+| WP | out, active high | write wordline enable (row decoder, WWL = WP . sel) |
+| VDDP, VSS | supply | switched supply, ground |
+
+CLR, FLT and WP rest low. A set-reset latch (p) is set by WWLEN while ISO is low and is reset by its own
+delayed output. All three outputs rise with p and end on three taps of one delay chain started by p:
+
+- CLR = p . /tc
+- FLT = p . /tf
+- WP = p . /tw, with tc < tf < tw
+
+A write therefore runs in three phases. During tc both bitlines are low while the row floats and its
+wordline rises, so VDDC collapses. Between tc and tf the drivers put the word on the bitlines. After tf the
+header restores VDDC and the cells regenerate to the bitline data. WP ends 1 ns after the restore, at tw.
+
+A done latch, set by the last tap and held while WWLEN stays high, resets p and keeps it reset until WWLEN has
+been low again. The assist therefore gives one pulse per WWLEN rise, ended by the timer whatever WWLEN or ISO
+do after the start. ISO gates only the set level. A WWLEN still high when ISO falls would start a pulse, but
+the sequencer is reset by ISO and holds WWLEN low then.
+
+### Start-up
+
+The assist has no start-up circuit, because every state leads to rest. A set p runs the chain, which sets done
+and resets p. A set done clears as soon as WWLEN is low. The chain nodes follow p. The only state that persists
+with WWLEN low is p = 0 and done = 0 with the chain at rest.
+
+### Timing
+
+Each delay stage charges a node through a long-L PMOS (it leaks less than a long NMOS) and senses it with a
+high-skew inverter, which trips near VDDP - |Vtp|. An NMOS clears the node at once, and the chain is back at
+rest a few gate delays after p falls. The restore stage adds an NMOS gate capacitor, which takes charge only
+above its threshold. That stage therefore shrinks less over the corners than a plain one.
+
+These figures were taken on the write_margin bench at ss -20 C, 0.8 V, from WWLEN at 50% to the output at 50%:
+
+| figure | value |
+|---|---|
+| CLR, FLT and WP rise after WWLEN | about 1.2 ns |
+| tc | about 2.5 ns |
+| tf | about 3.2 ns |
+| tw | about 6.6 ns |
+
+| stage | devices | delay | what it covers |
+|---|---|---|---|
+| 1 (tc) | PMOS 0.15u/0.3u into a 0.5u x 1u NMOS gate | about 2.5 ns at ss -20 C, 0.8 V | the row decoder, the write drivers' CLR path and the collapse of VDDC through 16 cells, with the wordline still rising, at a 180 mV drop |
+| 2 (tf - tc) | PMOS 1u/0.13u, no capacitor | about 0.7 ns | the bitlines carry the word. A longer data phase gave no margin at ss -20 C, a longer tc did |
+| 3 (tw - tf) | PMOS 0.15u/0.5u into a 0.8u x 0.8u NMOS gate | about 3.3 ns at ss -20 C, 0.8 V and 1.36 ns at ff 85 C, 1.2 V | the header restores VDDC, then 1 ns |
+
+The gate capacitor keeps tw - tf above 1.1 ns at ff 85 C, 1.2 V while tw stays under 8 ns at ss -20 C, 0.8 V.
+
+| output | load | driver |
+|---|---|---|
+| CLR | 16 write-driver CLR inputs (two gates each) and about 30 fF of wire, about 65 fF | NMOS stack 1.6u, driver 4u/2u, a 0.3 ns edge at ss -20 C, 0.8 V |
+| FLT | 16 row-gate NAND3 inputs and about 40 um of wire, about 30 fF | driver 2u/1u |
+| WP | the same as FLT | the same as FLT, so tw - tf is the stage 3 delay alone |
+
+The set stack of the pulse latch (three NMOS of 1u in series) takes WWLEN to pb in about 0.33 ns at ss -20 C,
+0.8 V.
+
+### Leakage
+
+With ISO high and WWLEN low at 0.6 V, a settled transient gave 0.51 nA at tt 27 C and 50 nA at ff 85 C. About
+40% of it is the off PMOS of the three output drivers and 20% the three long-L sense NMOS of the delay stages.
+A stack of minimum-L NMOS there leaks 60 times less but slows the stages 1.5 times at ss -20 C and not at
+ff 85 C, which breaks the restore ordering at 1.2 V. The single long NMOS was kept for that reason. These
+figures were taken while the assist sat on the retained supply. On VDDP it is off in retention and draws none
+of it there.
+
+## Checking the cells
+
+The benches in benches/ exercise the cells through `signoff sim`. A few quick runs at tt show that the netlists
+parse and hold their figures. The read_access bench uses the drawn column where a layout exists, and
+`--schematic` makes it use cells/column.spice with the read periphery and the write driver instead.
+
+| figure | result | run |
+|---|---|---|
+| read wordline rise to Q at 0.8 V (t_wl_q_ns), drawn column | 2.16 ns | `signoff sim signoff/blarik.toml read_access --corner tt --samples 0`, 2026-12-24 |
+| LEN before the local precharge gate (len_lead_ns), drawn column | 4.02 ns | same run |
+| read wordline rise to Q at 0.8 V (t_wl_q_ns), schematic column | 0.92 ns | `... read_access --corner tt --samples 0 --schematic`, 2026-12-24 |
+| hold SNM at 0.45 V, no mismatch (snm_mv) | 181.33 mV | `signoff sim signoff/blarik.toml hold_snm --corner tt --samples 0`, 2026-12-24 |
+| write margin at 0.8 V, no mismatch (wm_mv) | 253.12 mV | `signoff sim signoff/blarik.toml write_margin --corner tt --samples 0`, 2026-12-24 |
+| cell supply back before WWL falls (restore_lead_ns) | 1.99 ns | same run |

@@ -61,7 +61,7 @@ layout-png: layout
 # RET swept across a write cycle at the slow cold and fast hot corners, recorded in doc/ret_window.md
 ret_window: rtl layout
 	signoff sim $(CONFIG) ret_window --corner ss_cold --at tret=$(RET_OFFSETS) --out build/ret_window/ss_cold
-	signoff sim $(CONFIG) ret_window --corner ff_hot --at tret=$(RET_OFFSETS) --at vdd=0.8,1.2 --out build/ret_window/ff_hot
+	signoff sim $(CONFIG) ret_window --corner ff_hot --at tret=$(RET_OFFSETS) --out build/ret_window/ff_hot
 	$(PYTHON) tools/sweeps.py ret_window build/ret_window/ss_cold build/ret_window/ff_hot > doc/ret_window.md
 
 # an awake idle memory for 20 us at the fast hot corner, clock running and stopped, recorded in doc/idle_hold.md

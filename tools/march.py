@@ -30,9 +30,9 @@ SEQ = {
 }
 SEQ["gates_wake"] = SEQ["gates"]
 
-# solver settings by sequencer: the gate netlist at power-up needs gear and a tighter reltol (kit notes)
+# solver settings: the gate netlist powering up from 0 V needs gear, whose damping the trapezoidal rule lacks
 OPTIONS = {"rtl": ".options klu bypass=1", "gates": ".options klu bypass=1", "gates_wake":
-           ".options klu bypass=1 method=gear reltol=1e-4"}
+           ".options klu bypass=1 method=gear"}
 
 
 def cb(row, inverse=False):
@@ -54,8 +54,13 @@ def guard_before(w):
     """Make the guard's vectors before the run, so that they outlive its plot and any resampling."""
     w("let tlast = 0")
     w("let done = 0")
-    w("* the operating point by a 20 ns settling transient: gmin stepping takes minutes on floating bitlines")
-    w("optran 0 0 0 100p 20n 0")
+
+
+def bitlines(w, memory="x1"):
+    """Start the write bitlines at 0 V: hi-Z between writes, they leave the operating point singular."""
+    w("* the write bitlines, hi-Z between writes, start at 0 V")
+    for c in range(N):
+        w(f".ic v({memory}.xcore.xar.xc{c}.wbl)=0 v({memory}.xcore.xar.xc{c}.wblb)=0")
 
 
 def guard_after(w, tend):
@@ -161,7 +166,8 @@ class March:
         w(self.clock(tend))
         if getattr(self, "ret_param", None) is not None:
             t = self.ret_param
-            w(f"VRET RET_s 0 PWL(0 0 {{{t:.3f}e-9 + tret * 1e-9}} 0 {{{t + TR:.3f}e-9 + tret * 1e-9}} {{{self.level}}})")
+            w(f"VRET RET_s 0 PWL(0 {{{self.level}}} 2n {{{self.level}}} 2.15n 0 {{{t:.3f}e-9 + tret * 1e-9}} 0 "
+              f"{{{t + TR:.3f}e-9 + tret * 1e-9}} {{{self.level}}})")
         else:
             w("VRET RET_s 0 PWL(" + " ".join(f"{t:.3f}n {{{v}*{self.level}}}" for t, v in self.ret) + ")")
         for name, values in inputs.items():
@@ -262,6 +268,7 @@ class March:
         self.supplies(w)
         self.stimulus(w, tend)
         self.start_state(w)
+        bitlines(w)
         w("* the run begins in retention with the switched domain still up, and wakes")
         w(f".ic v(x1.vddp)={{{self.level}}}")
         saves = [f"q{i}" for i in range(N)] + [f"x1.xcore.wwl{r}" for r in range(N)]
@@ -347,6 +354,7 @@ class Retention(March):
         self.supplies(w)
         self.stimulus(w, tend)
         self.start_state(w)
+        bitlines(w)
         w("* the switched domain starts at 0 V, where the switch leaks most")
         w(".ic v(x1.vddp)=0")
         lines_saved = [f"x1.xcore.{n}{r}" for n in ("wwl", "rwl", "hflt") for r in range(N)]
@@ -438,6 +446,7 @@ class Wake(March):
                     q = (self.start[r] >> b) & 1
                     w(f".ic v({cell(r, b, 'q', f'x{k}')})={{{q}*vdd}} v({cell(r, b, 'qb', f'x{k}')})={{{1 - q}*vdd}}")
             w(f".ic v(x{k}.vddp)=0")
+            bitlines(w, f"x{k}")
         w("* x2's pulse latch leans set: it resolves set as VDDP ramps, its worst power-up")
         w(".ic v(x2.xcore.xwa.p)=50m v(x2.xcore.xwa.pb)=0")
         lines_saved = [f"x{k}.xcore.{n}{r}" for k in (1, 2) for n in ("wwl", "rwl", "hflt") for r in range(N)]
@@ -447,6 +456,8 @@ class Wake(March):
         w(OPTIONS[self.seq])
         w(".control")
         guard_before(w)
+        w("* the operating point by a 20 ns settling transient: with VDDP at 0 V, gmin stepping takes minutes")
+        w("optran 0 0 0 100p 20n 0")
         w("let twk1 = -1")
         w("let twk2 = -1")
         w(f"tran 0.1n {tend:.3f}n 0 1n")
@@ -534,6 +545,8 @@ class RetWindow(March):
         self.supplies(w)
         self.stimulus(w, tend)
         self.start_state(w)
+        bitlines(w)
+        w(f".ic v(x1.vddp)={{{self.level}}}")
         saves = [cell(r, b, "q") for r in range(N) for b in range(N)]
         w(".save " + " ".join(f"v({n})" for n in saves))
         w(OPTIONS[self.seq])
@@ -566,14 +579,15 @@ def ret_window():
                   "the next edge offers a write of row 9", words)
     m.row, m.word = 5, words[5] ^ 0xFFFF
     m.next_row, m.next_word = 9, words[9] ^ 0xFFFF
+
+    # wake from a short retention (the sequencer's reset), then the write and the next one offered
+    m.park(PARK)
     m.add()
     m.write(m.row, m.word)
     m.write(m.next_row, m.next_word)
     m.add()
-    t_edge = m.edge(1)
-    m.ret = [(0.0, 0)]
-    m.ret_param = t_edge
-    m.tend = t_edge + 85.0
+    m.ret_param = m.edge(PARK + 1)
+    m.tend = m.ret_param + 85.0
     return m
 
 
@@ -590,6 +604,8 @@ class IdleHold(March):
         self.supplies(w)
         self.stimulus(w, tend)
         self.start_state(w)
+        bitlines(w)
+        w(f".ic v(x1.vddp)={{{self.level}}}")
         saves = [cell(r, b, "q") for r in range(N) for b in range(N)] + [f"q{i}" for i in range(N)]
         saves += [f"x1.xcore.xar.vddc{r}" for r in range(N)]
         w(".save " + " ".join(f"v({n})" for n in saves))
@@ -618,11 +634,12 @@ class IdleHold(March):
 def idle_hold():
     m = IdleHold("idle_hold", "idle_hold: an awake memory idle 20 us with the clock running (clock = 1) or stopped "
                  "(clock = 0), then read", [cb(r) for r in range(N)])
-    m.ret = [(0.0, 0)]
-    hold = 20000.0
-    while m.edge(len(m.cycles)) < hold:
+    m.ret = [(0.0, 1), (2.0, 1), (2.0 + TR, 0)]
+    m.park(PARK)
+    start = m.edge(len(m.cycles))
+    while m.edge(len(m.cycles)) < start + 20000.0:
         m.add()
-    m.idle_clock = (T0, m.edge(len(m.cycles)) - T)
+    m.idle_clock = (start, m.edge(len(m.cycles)) - T)
     m.read(0, cb(0))
     m.read(15, cb(15))
     m.add()

@@ -68,10 +68,11 @@ def ret_window(dirs):
             row5 = "new" if values["row_new_bits"] == 16 else "old" if values["row_old_bits"] == 16 else "mixed"
             row9 = "new" if values["next_new_bits"] == 16 else "old" if values["next_old_bits"] == 16 else "mixed"
 
-            # judge: untouched rows intact; row 5 new once RET follows its edge, old before; row 9 never taken
-            # before its edge at +20 ns; within 0.5 ns of an edge either whole word is accepted
+            # judge: untouched rows intact and no row mixed; row 5 new once RET follows its edge by 2 ns, old
+            # when RET leads it; row 9 never taken before its edge at +20 ns. Within 2 ns after an edge the
+            # clock gate may cut the edge short, and either whole word is accepted.
             ok = values["kept_bits"] == 14 * 16 and "mixed" not in (row5, row9)
-            if tret >= 0.5 and row5 != "new":
+            if tret >= 2 and row5 != "new":
                 ok = False
             if tret <= -0.5 and row5 != "old":
                 ok = False

@@ -151,15 +151,18 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   method=gear and reltol=1e-4, which the kit's notes name for this (6.5 min against 3.1 min).
 - Fix: the marches and the sweeps keep the RTL under d_cosim (rtl/seq_cosim.spice), as the architecture
   plans; the retention bench, where nothing switches, and the wake bench use the gate netlist, the wake bench
-  with gear and reltol=1e-4. The input bridges now switch at 40% and 60% of vdd instead of both at 50%.
+  with method=gear, which ran its whole power-up at tt (gear with reltol=1e-4 also did, twice as slowly).
+  The input bridges now switch at 40% and 60% of vdd instead of both at 50%.
 
 ## The first operating point took minutes (2026-12-24)
 - Failed: with the two supply domains, the operating point of march_aid and wake went to gmin stepping and
   had not converged after 4 minutes at tt (the write drivers' bitlines float while ISO is high, and with
   VDDP at 0 V the whole switched domain does).
-- Fix: each whole-circuit deck sets the switched supply by .ic, at vdd for the marches (a wake after a short
-  retention) and at 0 V for retention and wake. The gmin stepping still runs; the op-by-transient fallback of
-  ngspice (`optran`) found the point in about a minute in hand-run copies.
+- Fix: each whole-circuit deck starts the 32 write bitlines at 0 V by .ic and sets the switched supply, at
+  vdd for the marches (a wake after a short retention) and at 0 V for retention and wake. Gmin stepping then
+  converges in under a minute (march_aid at tt). The wake deck, whose whole switched domain starts at 0 V,
+  takes its operating point from a 20 ns settling transient (`optran`), which with d_cosim in the deck was
+  slower than gmin stepping.
 
 ## The wake bench took the parked write (2026-12-24)
 - Failed: the first wake deck read 8 of 16 bits of row 0 in both memories at tt (`signoff sim ... wake`).
@@ -181,3 +184,10 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
 - Failed: R3-6. The 17 buffers that load Q and RDY sat on the IP's VDD in the retention bench.
 - Fix: every whole-circuit deck puts the inputs' drivers on VIO and the outputs' loads on VLD, two supplies
   of the bench's own that follow VDD; i(VDD) is the IP's alone.
+
+## The sequencer's bridges shorted its pins (2026-12-24)
+- Failed: march_aid at tt read Q = 0x0000 for every row and never raised a write wordline; ISO, GCLK, WE and
+  RE sat near 2 V (`signoff sim signoff/blarik.toml march_aid --corner tt`, saved nodes of a hand-run copy).
+- Cause: in rtl/seq_cosim.spice the bridges' digital nodes were named we, re, clk, ret; SPICE names ignore
+  case, so each digital node was the analog pin of the same name.
+- Fix: every digital node carries the suffix _d.

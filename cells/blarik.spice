@@ -5,6 +5,10 @@
 XPC RET ISO VDDP VDD VSS pwrctl
 XIB ISOB ISO VDD VSS sg13g2_inv_2
 
+* RET into the core, always on: the read peripheries, the decoder and their wiring (about 300 fF) hang
+* here, not on the pin, which keeps the pin's edge sharp for the clock gate and the controller
+XRB RETI RET VDD VSS sg13g2_buf_4
+
 * clock gate, always on: enabled only once CLK is low with ISO low, stopped at once by RET
 XG1 s    CLK ISO VDD VSS sg13g2_nor2_1
 XG2 en   RET enb VDD VSS sg13g2_nor2_1
@@ -60,5 +64,5 @@ XIQ14 Q14 QI14 ISOB VDD VSS sg13g2_and2_1
 XIQ15 Q15 QI15 ISOB VDD VSS sg13g2_and2_1
 XIR RDY rdy_s ISOB VDD VSS sg13g2_and2_1
 
-XCORE AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 QI0 QI1 QI2 QI3 QI4 QI5 QI6 QI7 QI8 QI9 QI10 QI11 QI12 QI13 QI14 QI15 RWLEN WWLEN WEN PRE_N LEN RET ISO VDDP VDD VSS core
+XCORE AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 QI0 QI1 QI2 QI3 QI4 QI5 QI6 QI7 QI8 QI9 QI10 QI11 QI12 QI13 QI14 QI15 RWLEN WWLEN WEN PRE_N LEN RETI ISO VDDP VDD VSS core
 .ends blarik

@@ -191,3 +191,55 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
 - Cause: in rtl/seq_cosim.spice the bridges' digital nodes were named we, re, clk, ret; SPICE names ignore
   case, so each digital node was the analog pin of the same name.
 - Fix: every digital node carries the suffix _d.
+
+## Retention controller: leakage, wake delay and drop (2026-12-24)
+- Controller current 0.39 nA at tt against its 0.3 nA share (`signoff sim signoff/blarik.toml pwrctl --corner
+  tt`, first cut): the wake delay's off sense NMOS (0.15u/0.6u, 35 pA each at 27 C, 5 nA at 85 C), the gate
+  leakage of the entry delay's timing capacitors (about 28 pA each at 27 C) and short sense PMOS. Fixed with a
+  footer that RET turns off, half the timing-gate area with a 0.6u charging PMOS, and 0.3u sense PMOS: 0.18 nA
+  at tt, 6.4 nA at ff_hot.
+- A wake delay of stacked short sense NMOS took 31 ns at ss -20 C, 3.3 times its ff 85 C value (hand-run
+  copies); long sense NMOS above the footer track the write assist instead.
+- The largest VDDP drop during a row write is at ff 85 C, 1.2 V, not at ss -20 C: 4 pF of decoupling gave 5.5%
+  there and 3.5% at ss_cold. 6 pF gives 4.91% (ff_hot) and 3.21% (ss_cold); the drop converged only at a
+  0.05 ns largest step (4.2% at 0.5 ns), which the deck keeps.
+- A CMOS detector of VDDP on VDD trips when VDD - VDDP is below one PMOS threshold, at 56 to 58% of VDD at
+  every corner, not at 90%: the wake delay after it covers the rest of the ramp, and the bench measures
+  iso_after_good_ns from the real 90% crossing (6.3 ns at ff_hot to 16.7 ns at ss_cold).
+- The pulse-latch case: with the write assist's latch forced set while VDDP ramps (hand-run copy at ff_hot),
+  the pulse ended 4.7 ns before ISO fell and the row's WWL peaked at 109 mV (9% of 1.2 V) against its clamp.
+
+## Write-margin bench: 48 s a sample (2026-12-24, open)
+- Failed: DR-8's 10 s a sample; the deck took 48 s at tt and 43 s at ss_cold (`signoff sim signoff/blarik.toml
+  write_margin --corner tt --samples 0`).
+- Attempts: (1) KLU, WEN and data at their levels from t = 0, the first word judged early: 35 to 42 s;
+  (2) each write run alone from a pulled start word, 0xFFFF to 0xFFFE tried first: 27 to 34 s; (3) the first
+  step guessed from the collapse time, the stride doubled until the margin is bracketed, results remembered:
+  13 to 15 s through `signoff sim` at tt and ss_cold (-j 1). Every figure of old and new decks agreed to all
+  printed digits on 8 runs (nominal and 3 samples at tt and ss_cold: wm_mv 253.125, 246.094, 175.781, 161.719).
+- Why not 10 s: parsing the kit's models for about 800 devices costs about 3 s a sample; each search write
+  costs about 425 Newton iterations, and at least four are needed. A 1 ns largest step made the timing figures
+  wrong (restore_lead_ns 2.093 against 1.986 at a fine step) and saved 11% only, so the deck keeps 0.2 ns.
+- Also found: at tt, 38 steps down, the all-flip write leaves all 16 cells near Q = QB = 0.2 V until WWL falls
+  and they settle metastably; the margin is set one step earlier by the one-flip write, so it is unaffected.
+
+## Drawn column (2026-12-24)
+- Minimum-area faults (M1.d, M2.d) on PCell pads and single-via pads: pads enlarged. Ground lines on the cells'
+  lower mirror axes had no Via3 to the Metal4 strap ("port VSS lacks 12 sg13_lv_nmos source/drain" from
+  `signoff extract`): a Via3 on both axes of every row.
+- The keeper's size 0.15/2 was read as two fingers (Act.a, Gat.d); pSD.b between stacked PMOS implants; WBLB's
+  Via2 pad overlapped WBL's track and merged the two nets with DRC clean, found by `signoff extract`.
+- First extraction: WBL 29.9 fF of wire (11.3 fF coupling to WBLB) and RBL 18 fF: the read periphery moved above
+  the header and the ground row lines stop at the strap (RBL 12.7 fF).
+- Read on the extracted column took 4.68 ns at ss_cold against 1.61 ns on the schematic (`signoff sim
+  signoff/column.toml column_read --corner ss_cold`): 11 to 17.5 fF of wire on the sense output, the latch
+  node and the precharge gate. Regrouping the read periphery gave 4.11 ns (budget 4 ns, limit 8 ns).
+
+## RET reached the clock gate 2 ns late at ss_cold (2026-12-24)
+- Failed: `make ret_window` at ss_cold took the write of an edge that RET's source led by 2 ns (the row held
+  the new word at offsets -2 to -1 ns).
+- Cause: the RET pin carried the read peripheries, the decoder's read enable and their wiring across 16
+  columns, about 300 fF; the bench's kit buffer took about 4 ns to raise it at ss -20 C, 0.8 V, and the clock
+  gate saw RET cross its threshold about 2 ns after the source's edge (saved nodes of a hand-run copy).
+- Fix: a kit buffer (buf_4, always on) drives the core's RET; the pin keeps only the clock gate, the
+  controller and that buffer.

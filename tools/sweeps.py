@@ -52,6 +52,16 @@ def settings(name):
     return corner, parts
 
 
+def table(header, rows, bad):
+    """Print the Markdown table and the count line; the exit status is 1 when any run failed."""
+    print("| " + " | ".join(header) + " |")
+    print("|" + "---|" * len(header))
+    for r in rows:
+        print("| " + " | ".join(str(x) for x in r) + " |")
+    print(f"\n{len(rows)} runs, {bad} failed or gave no value.")
+    return 1 if bad else 0
+
+
 def ret_window(dirs):
     rows = []
     bad = 0
@@ -81,13 +91,8 @@ def ret_window(dirs):
             bad += not ok
             rows.append((corner, vdd, tret, int(values["kept_bits"]), row5, row9, "pass" if ok else "FAIL"))
     rows.sort(key=lambda r: (r[0], str(r[1]), r[2] if r[2] is not None else 0))
-    print("| corner | vdd (V) | RET after the write's edge (ns) | bits of the 14 other rows kept (of 224) "
-          "| row 5 (written) | row 9 (offered next) | result |")
-    print("|---|---|---|---|---|---|---|")
-    for r in rows:
-        print("| " + " | ".join(str(x) for x in r) + " |")
-    print(f"\n{len(rows)} runs, {bad} failed or gave no value.")
-    return 1 if bad else 0
+    return table(("corner", "vdd (V)", "RET after the write's edge (ns)", "bits of the 14 other rows kept (of 224)",
+                  "row 5 (written)", "row 9 (offered next)", "result"), rows, bad)
 
 
 def idle_hold(dirs):
@@ -106,13 +111,8 @@ def idle_hold(dirs):
             rows.append((corner, at.get("vdd", ""), "running" if at.get("clock") else "stopped",
                          int(values["data_bits"]), int(values["bits_correct"]), f"{values['vddc_min_mv']:.1f}",
                          "pass" if ok else "FAIL"))
-    print("| corner | vdd (V) | clock | cells holding their data (of 256) | bits read back (of 32) "
-          "| lowest VDDC (mV) | result |")
-    print("|---|---|---|---|---|---|---|")
-    for r in rows:
-        print("| " + " | ".join(str(x) for x in r) + " |")
-    print(f"\n{len(rows)} runs, {bad} failed or gave no value.")
-    return 1 if bad else 0
+    return table(("corner", "vdd (V)", "clock", "cells holding their data (of 256)", "bits read back (of 32)",
+                  "lowest VDDC (mV)", "result"), rows, bad)
 
 
 # limits that a crossing is held to: the rows of signoff/blarik.toml that the bench prints for
@@ -152,12 +152,7 @@ def crossings(dirs):
                     verdict = "FAIL: " + ", ".join(failed + [f"{k} missing" for k in missing])
                     bad += 1
                 rows.append((bench, name, shown, verdict))
-    print("| bench | run (corner, temperature, supply) | figures | result |")
-    print("|---|---|---|---|")
-    for r in rows:
-        print("| " + " | ".join(str(x) for x in r) + " |")
-    print(f"\n{len(rows)} runs, {bad} failed or gave no figure.")
-    return 1 if bad else 0
+    return table(("bench", "run (corner, temperature, supply)", "figures", "result"), rows, bad)
 
 
 def main(argv):

@@ -128,7 +128,11 @@ xl13 0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
 xl14 0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
 xl15 0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
 
-* ---- start states: column xa holds 1 in row 10 only, column xb 0 in row 10 only ----
+* ---- solver: plain Newton from zero sends the PSP models to NaN on some mismatch draws; go to gmin stepping
+.option noopiter klu
+
+* ---- start states: write bitlines (hi-Z, they leave the operating point singular), then the cells ----
+.ic v(xa.wbl)=0 v(xa.wblb)=0 v(xb.wbl)=0 v(xb.wblb)=0
 .ic v(xa.xb0_q)=0 v(xa.xb0_qb)={vdd} v(xa.xb1_q)=0 v(xa.xb1_qb)={vdd} v(xa.xb2_q)=0 v(xa.xb2_qb)={vdd} v(xa.xb3_q)=0 v(xa.xb3_qb)={vdd}
 .ic v(xa.xb4_q)=0 v(xa.xb4_qb)={vdd} v(xa.xb5_q)=0 v(xa.xb5_qb)={vdd} v(xa.xb6_q)=0 v(xa.xb6_qb)={vdd} v(xa.xb7_q)=0 v(xa.xb7_qb)={vdd}
 .ic v(xa.xb8_q)=0 v(xa.xb8_qb)={vdd} v(xa.xb9_q)=0 v(xa.xb9_qb)={vdd} v(xa.xb10_q)={vdd} v(xa.xb10_qb)=0 v(xa.xb11_q)=0 v(xa.xb11_qb)={vdd}

@@ -30,8 +30,10 @@ SEQ = {
 }
 SEQ["gates_wake"] = SEQ["gates"]
 
-# solver settings: the gate netlist powering up from 0 V needs gear, whose damping the trapezoidal rule lacks
-OPTIONS = {"rtl": ".options klu bypass=1", "gates": ".options klu bypass=1", "gates_wake":
+# solver settings: plain Newton from zero sends the PSP models to NaN on some draws, so the operating point
+# starts with gmin stepping; the gate netlist powering up from 0 V needs gear, whose damping the trapezoidal
+# rule lacks
+OPTIONS = {"rtl": ".options klu bypass=1 noopiter", "gates": ".options klu bypass=1 noopiter", "gates_wake":
            ".options klu bypass=1 method=gear"}
 
 

@@ -243,3 +243,12 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   gate saw RET cross its threshold about 2 ns after the source's edge (saved nodes of a hand-run copy).
 - Fix: a kit buffer (buf_4, always on) drives the core's RET; the pin keeps only the clock gate, the
   controller and that buffer.
+
+## read_access lost 3 of 20 mismatch samples at ss_cold (2026-12-24)
+- Failed: `signoff sim signoff/blarik.toml read_access --corner ss_cold --samples 20`: samples 7, 9 and 13
+  printed no figure; the worst of the other 17 was 4.82 ns.
+- Cause: plain Newton from a zero start sent every node to NaN (the PSP models), then gmin stepping, source
+  stepping and the op-by-transient fallback all failed on the SPARSE solver (first node named: the bench's
+  PRE_N buffer).
+- Fix: `.option noopiter klu` and the write bitlines, hi-Z in a read, started at 0 V by .ic; sample 7 then
+  converges in 21 s and reads 4.73 ns (hand-run copy of its deck). The whole-circuit decks got noopiter too.

@@ -71,14 +71,18 @@ idle_hold: rtl layout
 
 # each block's shortest bench at the crossings of process, temperature and supply, and of wire
 # capacitance against the transistors (sweeps/crossings.toml), recorded in doc/crossings.md
-CROSS_BENCHES := hold_snm write_margin read_access pwrctl
+CROSS_BENCHES := write_margin read_access pwrctl
+CROSS_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 crossings: rtl seq layout
 	rm -rf build/crossings
-	signoff sim $(CONFIG) $(CROSS_BENCHES) --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 \
+	signoff sim $(CONFIG) hold_snm --corner $(CROSS_CORNERS) --samples 0 --at vret=0.6 \
+	  --at temp=-20,85 --at vdd=0.8,1.2 --out build/crossings/hold
+	signoff sim $(CONFIG) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 \
 	  --at temp=-20,85 --at vdd=0.8,1.2 --out build/crossings/process
 	signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --samples 0 \
 	  --corner ss_wire_light,ff_wire_heavy,sf_wire_light,fs_wire_heavy --out build/crossings/wire
-	$(PYTHON) tools/sweeps.py crossings build/crossings/process build/crossings/wire > doc/crossings.md
+	$(PYTHON) tools/sweeps.py crossings build/crossings/hold build/crossings/process build/crossings/wire \
+	  > doc/crossings.md
 
 clean:
 	rm -rf build

@@ -77,6 +77,14 @@ def test_crossings_limits_in_both_directions(tmp_path):
     assert "FAIL: snm_mv" in lines["tt"]
 
 
+def test_post_script_figures_count(tmp_path):
+    make_run(tmp_path, "hold_snm", "ss_cold_temp_85.0_vdd_0.8_vret_0.6", "no. of data rows : 1601\n")
+    (tmp_path / "spec" / "hold_snm" / "ss_cold_temp_85.0_vdd_0.8_vret_0.6" / "post.log").write_text("snm_mv = 185.82\n")
+    r = run("crossings", tmp_path)
+    assert r.returncode == 0, r.stdout
+    assert "snm_mv 185.8" in r.stdout
+
+
 def test_missing_folder_fails(tmp_path):
     r = run("crossings", tmp_path / "nothing")
     assert r.returncode != 0

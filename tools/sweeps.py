@@ -35,7 +35,12 @@ def runs(sim_dir, bench):
         if not log.is_file():
             found.append((run.name, None))
             continue
-        found.append((run.name, figures(log)))
+        values = figures(log)
+
+        # a bench's post script prints its figures into post.log
+        if (run / "post.log").is_file():
+            values.update(figures(run / "post.log"))
+        found.append((run.name, values))
     if not found:
         raise SystemExit(f"{folder}: no runs")
     return found

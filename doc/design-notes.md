@@ -252,3 +252,19 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   PRE_N buffer).
 - Fix: `.option noopiter klu` and the write bitlines, hi-Z in a read, started at 0 V by .ic; sample 7 then
   converges in 21 s and reads 4.73 ns (hand-run copy of its deck). The whole-circuit decks got noopiter too.
+
+## RET across a write cycle (2026-12-24)
+- `make ret_window` at ss_cold (the commands of the target, run with -j 3): RET rising 0.5 ns or more before
+  the clock edge that would register the write lets no access through; from the edge on, the write is taken
+  whole, the next write offered is never taken, and every other row keeps its word, at every position to the
+  next edge (doc/ret_window.md). At RET 11 ns after the edge ngspice stopped at 175 ns ("timestep too small",
+  cause unrecorded), as ISO rose 14 ns after RET: that position gives no value (open).
+
+## Restore lead under 1 ns at -20 C, 1.2 V (2026-12-24, open)
+- Failed: the crossings (`make crossings`, write_margin at every process, -20 C, 1.2 V): restore_lead_ns 0.78
+  (ff) to 1.00 ns (ss) against the 1 ns ordering, while the write still flips with 452 to 584 mV of margin.
+  The locked corners run 1.2 V only at 85 C, where the lead is 1.17 ns or more.
+- Cause: the write assist's restore stage charges an NMOS gate whose threshold rises in the cold, so tw - tf
+  shrinks most at high supply and low temperature.
+- Not mended yet: a longer stage moves tw at ss -20 C, 0.8 V, where the written WWL must still be low 1 ns before
+  the next word (wwl_data_gap_ns, 1.8 ns in the first sign-off run).

@@ -18,6 +18,12 @@ layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 
 
+def fail(message):
+    """Stop with the message: KLayout drops the text of sys.exit(text) and ends with status 0."""
+    print(f"column.py: {message}", file=sys.stderr, flush=True)
+    sys.exit(1)
+
+
 def layer(spec):
     return layout.layer(*spec)
 
@@ -84,7 +90,7 @@ def pcell(kind, w, l, ng):
     if key not in PCELLS:
         cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
         if cell is None:
-            sys.exit(f"column.py: no PCell {kind} in SG13_dev (KLAYOUT_PATH must hold the kit's klayout folder)")
+            fail(f"no PCell {kind} in SG13_dev (KLAYOUT_PATH must hold the kit's klayout folder)")
         PCELLS[key] = cell
     return PCELLS[key]
 
@@ -136,6 +142,7 @@ NWELL_X = (0.61, 2.04)
 TRACK_WBL, TRACK_WBLB, TRACK_RBL = 0.61, 2.04, XE + 0.15
 ROW_WWL, ROW_VDDC, ROW_RWL = 0.0, 0.57, 1.14
 WWL_X, RWL_X = -0.45, XE + 0.76
+JUMP_X = (TRACK_WBL + TRACK_WBLB) / 2
 
 
 def draw_bitcell():
@@ -181,15 +188,16 @@ def draw_bitcell():
     for pad in (rbl, mr1.pad(1)):
         rect(cell, M1, XE, pad.y - 0.15, XE + 0.30, pad.y + 0.15)
 
-    # jump the cell supply from PU1's source to PU2's source on Metal2, then up to its row line
+    # jump the cell supply from PU1's source to PU2's source on Metal2, then up to its row line;
+    # the jump runs midway between the write bitlines, which it would load most of all
     s1, s2 = pu1.pad(0), pu2.pad(0)
     for pad in (s1, s2):
         rect(cell, M1, pad.x - 0.15, pad.y - 0.15, pad.x + 0.15, pad.y + 0.15)
-    via1(cell, s1.x, s1.y, up="y")
-    via1(cell, s2.x, s2.y)
-    rect(cell, M2, s1.x - 0.10, s1.y, s1.x + 0.10, s2.y + 0.10)
-    rect(cell, M2, s1.x - 0.10, s2.y - 0.10, s2.x, s2.y + 0.10)
-    via2(cell, s1.x, ROW_VDDC)
+        via1(cell, pad.x, pad.y)
+    rect(cell, M2, s1.x, s1.y - 0.105, JUMP_X + 0.105, s1.y + 0.105)
+    rect(cell, M2, JUMP_X - 0.105, s1.y - 0.105, JUMP_X + 0.105, s2.y + 0.105)
+    rect(cell, M2, JUMP_X - 0.105, s2.y - 0.105, s2.x, s2.y + 0.105)
+    via2(cell, JUMP_X, ROW_VDDC)
 
     # ground: PD1's source down to the lower mirror axis; PD2's and MR1's sources joined and up
     # to the upper one; each axis carries a ground row line shared with the mirrored cell
@@ -344,336 +352,735 @@ def draw_array(top, base):
 
 
 # ---- periphery: write driver and read periphery on VDDP ----
-# One slot per gate signal: an NMOS on the left and a PMOS on the right, gates horizontal and
-# joined by poly, with the contact between them. Every net that leaves a slot runs on a vertical
-# Metal2 track on the left: NMOS pads reach it on Metal1, PMOS pads and gate contacts on Metal3,
-# so the two kinds of stub never meet. Series devices sit in adjacent slots and join on Metal1.
-N_RIGHT, P_LEFT, GATE_X = 2.40, 3.35, 2.85
-TRACKS = [-0.65 + 0.42 * k for k in range(8)]
-LEVEL = 0.42
-PERI_NWELL = (P_LEFT - 0.31, P_LEFT + 0.90 + 0.31)
-RAIL_X = P_LEFT + 0.90 + 0.18 + 0.15     # VDDP rail on Metal1, right of the PMOS
-STRAP_X = P_LEFT + 0.70                   # local Metal1 strap between the PMOS and the rail
+# Rows of transistors with vertical gates: a strip of devices against each rail (VSS for NMOS, VDDP
+# for PMOS) and a routing channel between the two strips. Neighbours in a strip share a diffusion
+# where their contacts line up. Each net of a channel runs on one Metal1 track; pads reach it on
+# Metal2, gates on their own poly. A net that joins rows leaves its track through a via stack on
+# Metal3, with a short Metal4 jog between two rows where its stacks stand apart. Rows share their
+# rails, so the strips alternate as the rails do; each rail reaches a Metal4 strap at its end.
+TRACK_PITCH = 0.42
+RAIL_GAP = 0.48           # rail centre to the strip's active: tap pSD 0.30 from any NMOS gate
+TRACK_GAP = 0.30          # active edge to the nearest track's centre
+PERI_LEFT, PERI_RIGHT = -0.70, 4.83
+STRAP_VSS, STRAP_VDDP = -0.51, 4.64     # Metal4 straps at the block's edges, one stack on each rail
+LINK_LEFT, LINK_RIGHT = 0.0, 4.13       # where Metal3 lines between rows may stand, clear of both
+SPACE = {M1: 0.18, M2: 0.21, M3: 0.21, POLY: 0.18}
+RAIL_NET = {"n": "VSS", "p": "VDDP"}
 
 
-def active_width(w):
-    return max(w, 0.30)
-
-
-class Periphery:
-    """Slots stacked upwards from y; terminals collects (net, metal, x, y) for the tracks."""
-
-    def __init__(self, cell, y, chains, straps=()):
-        self.cell, self.chains, self.straps = cell, chains, set(straps)
-        self.strap_pads = {}
-        self.terminals = []
-        self.chain_pads = {}
-        self.top_level = y - 1.0      # highest Metal3 level used so far
-        self.top_edge = y - 0.80      # highest active, pad or dot edge so far
-
-    def pad_terminal(self, net, pad, side, y_gate, single=True, bridged=False):
-        """Metal1 for an NMOS pad; via stack to a Metal3 level for a PMOS pad."""
-        c = pad.center()
-        if side == "p":
-            half = max(pad.width() / 2, 0.15)
-            rect(self.cell, M1, c.x - half, c.y - 0.15, c.x + half, c.y + 0.15)
-        if net in self.chains:
-            self.chain_pads.setdefault(net, []).append(pad)
-            return
-        if net in self.straps:
-            rect(self.cell, M1, c.x, c.y - 0.08, STRAP_X + 0.08, c.y + 0.08)
-            self.strap_pads.setdefault(net, []).append(c.y)
-            return
-        if side == "p" and net == "VDDP" and bridged:
-            # cross the strap on Metal2
-            via1(self.cell, c.x, c.y)
-            via1(self.cell, RAIL_X, c.y)
-            rect(self.cell, M2, c.x, c.y - 0.105, RAIL_X, c.y + 0.105)
-            return
-        if side == "p" and net == "VDDP":
-            rect(self.cell, M1, c.x, c.y - 0.08, RAIL_X, c.y + 0.08)
-            return
-        if side == "n":
-            self.terminals.append((net, M1, c.x, c.y))
-            return
-        if single:
-            offset = c.y - y_gate
-            level = c.y if abs(offset) >= LEVEL else y_gate + (LEVEL if offset > 0 else -LEVEL)
-            via1(self.cell, c.x, c.y)
-            low, high = sorted((c.y, level))
-            # stretch a short dot towards the gate to give it the Metal2 area
-            if high - low < 0.14:
-                low, high = (low, low + 0.14) if offset < 0 else (high - 0.14, high)
-            rect(self.cell, M2, c.x - 0.21, low - 0.105, c.x + 0.21, high + 0.105)
-        else:
-            level = c.y
-            via1(self.cell, c.x, c.y)
-            hh = 0.125 if pad.width() > 0.35 else 0.175
-            rect(self.cell, M2, c.x - 0.037 / hh, c.y - hh, c.x + 0.037 / hh, c.y + hh)
-        via2(self.cell, c.x, level, low="x")
-        self.terminals.append((net, M3, c.x, level))
-        self.top_level = max(self.top_level, level)
-
-    def gate_contact(self, net, y):
-        poly_contact(self.cell, GATE_X, y)
-        rect(self.cell, M1, GATE_X - 0.15, y - 0.15, GATE_X + 0.15, y + 0.15)
-        via1(self.cell, GATE_X, y)
-        rect(self.cell, M2, GATE_X - 0.19, y - 0.19, GATE_X + 0.19, y + 0.19)
-        via2(self.cell, GATE_X, y, low="x")
-        self.terminals.append((net, M3, GATE_X, y))
-
-    def slot(self, nmos=None, pmos=None):
-        """nmos, pmos: (w, l, ng, gate, bottom net, top net ...), PMOS pads listed bottom up."""
-        specs = [spec for spec in (nmos, pmos) if spec]
-        fingers = max(spec[2] for spec in specs)
-        # find the gate: at least one level above the last slot, active 0.21 clear of it
-        half = max(0.15 + 0.14 + spec[1] / 2 + 0.155 if spec[0] < 0.3 else 0.15 + 0.11 + spec[1] / 2 + 0.155
-                   for spec in specs)
-        if fingers > 1:
-            y = max(self.top_edge + 1.25, self.top_level + 0.80)
-        else:
-            y = max(self.top_edge + 0.21 + half, self.top_level + 2 * LEVEL)
-        devices = {}
-        below = self.top_edge
-        for side, spec in (("n", nmos), ("p", pmos)):
-            if not spec:
-                continue
-            w, l, ng, gate, *nets = spec
-            x = N_RIGHT - active_width(w / ng) if side == "n" else P_LEFT
-            device = Mos(self.cell, "nmos" if side == "n" else "pmos", w, l, ng, x, y)
-            devices[side] = device
-            pads = sorted(device.pads, key=lambda b: b.center().y)
-            bridged = any(net in self.straps for net in nets)
-            for net, pad in zip(nets, pads):
-                self.pad_terminal(net, pad, side, y, single=ng == 1, bridged=bridged)
-            self.top_edge = max(self.top_edge, device.body.top, max(p.top for p in pads) + 0.15)
-        if pmos:
-            # one p+ implant over the PMOS column from slot to slot
-            rect(self.cell, PSD, P_LEFT - 0.30, below, P_LEFT + 1.20, devices["p"].body.top + 0.30)
-        if fingers > 1:
-            # join the fingers' poly on the left and take it down to a contact below the device
-            device = devices["p"]
-            left = min(g.left for g in device.gates)
-            low = device.body.bottom - 0.45
-            rect(self.cell, POLY, left - 0.13, low, left, max(g.top for g in device.gates))
-            rect(self.cell, POLY, GATE_X, low - 0.15, left, low + 0.15)
-            poly_contact(self.cell, GATE_X, low)
-            rect(self.cell, M1, GATE_X - 0.15, low - 0.15, GATE_X + 0.15, low + 0.15)
-            self.terminals.append((pmos[3], M1, GATE_X, low))
-            return
-        gate = (nmos or pmos)[3]
-        left = devices["n"].gate().left if "n" in devices else GATE_X
-        right = devices["p"].gate().right if "p" in devices else GATE_X
-        rect(self.cell, POLY, left, y - 0.065, right, y + 0.065)
-        self.gate_contact(gate, y)
-        self.top_level = max(self.top_level, y)
-
-    def taps(self):
-        """Substrate tie (VSS) on the NMOS side, n-well tie (VDDP) on the PMOS side."""
-        y = max(self.top_edge + 0.80, self.top_level + LEVEL + 0.30)
-        tap(self.cell, N_RIGHT - 0.60, y - 0.20, N_RIGHT, y + 0.20, well=False)
-        self.terminals.append(("VSS", M1, N_RIGHT - 0.30, y))
-        tap(self.cell, P_LEFT, y - 0.15, P_LEFT + 0.60, y + 0.15, well=True)
-        rect(self.cell, M1, P_LEFT + 0.30, y - 0.13, RAIL_X, y + 0.13)
-        self.top_edge = y + 0.60
-        self.top_level = max(self.top_level, y - LEVEL)
-
-    def finish(self, tracks, extend):
-        """Join chain pads, then draw the tracks and stubs; extend: {net: y} for nets that leave the block at y."""
-        for net, pads in self.chain_pads.items():
-            pads = sorted(pads, key=lambda b: b.center().y)
-            for lower, upper in zip(pads, pads[1:]):
-                x = lower.center().x
-                rect(self.cell, M1, x - 0.10, lower.center().y, x + 0.10, upper.center().y)
-        for net, ys in self.strap_pads.items():
-            rect(self.cell, M1, STRAP_X - 0.08, min(ys) - 0.08, STRAP_X + 0.08, max(ys) + 0.08)
-        spans = {}
-        for net, metal, x, y in self.terminals:
-            low, high = spans.get(net, (y, y))
-            spans[net] = (min(low, y, extend.get(net, y)), max(high, y, extend.get(net, y)))
-        # check that nets sharing a track keep Metal2 spacing
-        for net, (low, high) in spans.items():
-            for other, (low2, high2) in spans.items():
-                if other != net and tracks[other] == tracks[net] and low2 >= low and low2 < high + 0.70:
-                    sys.exit(f"column.py: {net} and {other} meet on track {tracks[net]} near y = {low2:.2f}")
-        for net, (low, high) in spans.items():
-            x = TRACKS[tracks[net]]
-            middle, half = (low + high) / 2, max((high - low) / 2 + 0.145, 0.36)
-            rect(self.cell, M2, x - 0.105, middle - half, x + 0.105, middle + half)
-        for net, metal, x, y in self.terminals:
-            tx = TRACKS[tracks[net]]
-            if metal == M1:
-                rect(self.cell, M1, tx, y - 0.08, x, y + 0.08)
-                if abs(x - tx) < 0.30:
-                    # a pad right under its track: give it Metal1 area to the left
-                    rect(self.cell, M1, tx - 0.40, y - 0.105, tx, y + 0.105)
-                via1(self.cell, tx, y, up="y")
-            else:
-                rect(self.cell, M3, tx, y - 0.10, x, y + 0.10)
-                via2(self.cell, tx, y)
-        return spans
-
-
-# write driver, bottom up: (size, gate, pad nets bottom up) as in cells/wdrv.spice; size is
-# 'w', 'w/l', or 'w/ng' for a PMOS drawn in fingers
-WDRV = [
-    "taps",
-    (("0.3", "ISO", "VSS", "isob"), ("0.45", "ISO", "VDDP", "isob")),
-    (("0.3", "WEN", "VSS", "wenb"), ("0.45", "WEN", "VDDP", "wenb")),
-    (("0.3", "wenb", "VSS", "en"), ("0.9", "wenb", "VDDP", "en1")),
-    (("0.3", "CLR", "VSS", "en"), ("0.9", "CLR", "en1", "en2")),
-    (("0.3", "ISO", "VSS", "en"), ("0.9", "ISO", "en2", "en")),
-    (("0.6", "CLR", "nclr", "n5"), ("0.45", "CLR", "VDDP", "nclr")),
-    (("0.6", "isob", "n5", "VSS"), ("0.45", "isob", "VDDP", "nclr")),
-    "taps",
-    (("0.6", "en", "pu1", "n6"), ("0.45", "en", "VDDP", "pu1")),
-    (("0.6", "D", "n6", "VSS"), ("0.45", "D", "VDDP", "pu1")),
-    (("0.3", "D", "VSS", "db"), ("0.45", "D", "VDDP", "db")),
-    (("0.6", "db", "VSS", "n7"), ("0.45", "db", "VDDP", "pu2")),
-    (("0.6", "en", "n7", "pu2"), ("0.45", "en", "VDDP", "pu2")),
-    (("0.6", "pu2", "VSS", "n8"), ("0.45", "pu2", "VDDP", "pd1")),
-    (("0.6", "nclr", "n8", "pd1"), ("0.45", "nclr", "VDDP", "pd1")),
-    "taps",
-    (("0.6", "nclr", "pd2", "n9"), ("0.45", "nclr", "VDDP", "pd2")),
-    (("0.6", "pu1", "n9", "VSS"), ("0.45", "pu1", "VDDP", "pd2")),
-    (("0.8", "pd1", "VSS", "WBL"), None),
-    (None, ("1.6/2", "pu1", "VDDP", "WBL", "VDDP")),
-    (("0.8", "pd2", "VSS", "WBLB"), None),
-    (None, ("1.6/2", "pu2", "VDDP", "WBLB", "VDDP")),
-    "taps",
-]
-WDRV_CHAINS = {"en1", "en2", "n5", "n6", "n7", "n8", "n9"}
-
-# read periphery, bottom up, as in cells/rdper.spice: the precharge with its gate, the keeper and
-# the sense next to the read bitline, the latch right above the sense
-RDPER = [
-    "taps",
-    (("0.15", "LEN", "pcgb", "VSS"), ("0.15/0.5", "LEN", "pcgb", "pg2")),
-    (("0.15", "PRE_N", "pcgb", "VSS"), ("0.15/0.5", "PRE_N", "pg2", "pg1")),
-    (("0.15", "RET", "pcgb", "VSS"), ("0.15/0.5", "RET", "pg1", "VDDP")),
-    (("0.15", "pcgb", "pcg", "VSS"), ("0.3", "pcgb", "pcg", "VDDP")),
-    (None, ("0.6", "pcg", "VDDP", "RBL")),
-    "taps",
-    (None, ("0.15/2.0", "VSS", "VDDP", "pk1")),
-    (None, ("0.15", "so", "pk1", "RBL")),
-    (("0.15", "RBL", "VSS", "so"), None),
-    (None, ("0.6/4", "RET", "VDDP", "ps1", "VDDP", "ps1", "VDDP")),
-    (None, ("0.6/4", "RBL", "ps1", "so", "ps1", "so", "ps1")),
-    (("0.15", "RET", "so", "VSS"), None),
-    (("0.6", "LEN", "qb", "nl1"), ("0.15", "LEN", "qb", "pf1")),
-    (("0.6", "so", "nl1", "VSS"), ("0.3", "so", "VDDP", "pl1")),
-    (("0.15", "lenb", "qb", "nf1"), ("0.3", "lenb", "pl1", "pl2")),
-    (("0.15", "RET", "nf1", "qb"), ("0.3", "RET", "pl2", "qb")),
-    (("0.15", "RET", "retb", "VSS"), ("0.15", "RET", "retb", "VDDP")),
-    (None, ("0.15", "retb", "qb", "pf1")),
-    (("0.15", "Q", "nf1", "VSS"), ("0.15", "Q", "pf1", "VDDP")),
-    (None, ("0.6/4", "qb", "VDDP", "Q", "VDDP", "Q", "VDDP")),
-    (("0.45", "qb", "Q", "VSS"), None),
-    (("0.15", "LEN", "VSS", "lenb"), ("0.3", "LEN", "VDDP", "lenb")),
-    "taps",
-]
-RDPER_CHAINS = {"nl1", "pl1", "pl2", "pg1", "pg2", "pk1"}
-RDPER_STRAPS = {"ps1"}
-
-
-def device_spec(text, gate, *nets):
-    """'w', 'w/l' or 'w/ng' (ng for a wide PMOS drawn in fingers) into (w, l, ng, gate, nets...)."""
+def size_spec(text):
+    """'w', 'w/l' (l with a point) or 'w/ng' into (w, l, ng)."""
     w, _, rest = text.partition("/")
-    l, ng = 0.13, 1
-    if rest:
-        if "." in rest:
-            l = float(rest)
+    if not rest:
+        return float(w), 0.13, 1
+    if "." in rest:
+        return float(w), float(rest), 1
+    return float(w), 0.13, int(rest)
+
+
+def boxes(cell, spec):
+    found = {(b.left, b.bottom, b.right, b.top) for b in (s.dbbox() for s in cell.shapes(layer(spec)).each())}
+    return [db.DBox(*b) for b in sorted(found)]
+
+
+def spacing(a, b):
+    dx = max(0.0, b.left - a.right, a.left - b.right)
+    dy = max(0.0, b.bottom - a.top, a.bottom - b.top)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def bound(shapes):
+    edge = db.DBox()
+    for _, box in shapes:
+        edge += box
+    return edge
+
+
+def near(a, b, reach=0.25):
+    return spacing(a, b) < reach
+
+
+def box_at(x, y, half_x, half_y):
+    return db.DBox(x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+class Device:
+    """A PCell transistor with vertical gates: its first pad's centre at x, its active's edge on the
+    channel side at y (side 'b': the strip below the channel, 't': the strip above)."""
+
+    def __init__(self, kind, w, l, ng, x, y, side):
+        self.cell = pcell("nmos" if kind == "n" else "pmos", w, l, ng)
+        active = db.DBox()
+        for box in boxes(self.cell, ACTIV):
+            active += box
+        pads = sorted(boxes(self.cell, M1), key=lambda b: b.center().x)
+        dx = x - pads[0].center().x
+        dy = y - active.top if side == "b" else y - active.bottom
+        self.trans = db.DTrans(dx, dy)
+        self.active = self.trans * active
+        self.pads = [self.trans * b for b in pads]
+        self.gates = sorted((self.trans * b for b in boxes(self.cell, POLY)), key=lambda b: b.center().x)
+        self.contacts = [self.trans * b for b in boxes(self.cell, CONT)]
+
+    def draw(self, cell, y0):
+        cell.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(0, y0) * self.trans))
+
+
+class Strip:
+    """Groups of devices along one rail; a group is (x of its first pad, [device, ...]), a device
+    (size, gate, pad nets from the left), and neighbours in a group share the pad between them."""
+
+    def __init__(self, kind, side, groups, y):
+        self.kind, self.side = kind, side
+        self.devices = []       # (Device, gate net, pad nets)
+        self.bridges = []       # Activ joining a group to the one before it
+        for group in groups:
+            x, specs = group[:2]
+            if len(group) > 2 and group[2] == "bridge":
+                # one diffusion with the group before: the pads either side carry one net
+                device, _, nets = self.devices[-1]
+                if nets[-1] != specs[0][2]:
+                    fail(f"{specs[0]} bridges {nets[-1]} to {specs[0][2]}")
+                edge = device.active.top if side == "b" else device.active.bottom
+                self.bridges.append((nets[-1], db.DBox(device.pads[-1].center().x, edge - 0.30 if side == "b" else edge,
+                                                       x, edge if side == "b" else edge + 0.30)))
+            last = None
+            for spec in specs:
+                size, gate, *nets = spec
+                w, l, ng = size_spec(size)
+                device = Device(kind, w, l, ng, x, y, side)
+                if len(nets) != len(device.pads):
+                    fail(f"{spec} lists {len(nets)} pads, its PCell has {len(device.pads)}")
+                if last:
+                    if last[2][-1] != nets[0]:
+                        fail(f"{spec} shares a pad of {last[2][-1]} as {nets[0]}")
+                    here = sorted(str(c) for c in device.contacts if abs(c.center().x - x) < 0.01)
+                    there = sorted(str(c) for c in last[0].contacts if abs(c.center().x - x) < 0.01)
+                    if here != there:
+                        fail(f"{spec} and its neighbour have their contacts apart at x = {x:.2f}")
+                last = (device, gate, nets)
+                self.devices.append(last)
+                x = device.pads[-1].center().x
+
+    def height(self):
+        return max((d.active.height() for d, _, _ in self.devices), default=0.0)
+
+
+class Row:
+    """Two strips and the channel between them; y = 0 is the bottom rail, y = height the top rail.
+    links: nets that join other rows on Metal3; edges: {net: (x, 'up' or 'down')} for nets that
+    leave on Metal2 through the top or bottom rail. Routing chooses the number of tracks, each
+    net's track and the x of its link stack."""
+
+    def __init__(self, name, bottom, top, links=(), edges=None):
+        self.name = name
+        self.spec = (bottom, top)
+        self.links = tuple(links)
+        self.edges = edges or {}
+        self.reach = {}             # link net: (joins a row below, joins a row above)
+        self.passes = []            # nets whose Metal3 line only crosses the row
+        self.avoid = {}             # net: x where its link may not stand
+        self.assignment = {}
+
+    # ---- placement for a given number of tracks ----
+
+    def place(self, count):
+        (bkind, bgroups), (tkind, tgroups) = self.spec
+        self.kinds = (bkind, tkind)
+        self.y_bottom = RAIL_GAP + Strip(bkind, "b", bgroups, 0.0).height()
+        self.tracks = [self.y_bottom + TRACK_GAP + TRACK_PITCH * k for k in range(count)]
+        self.y_top = self.tracks[-1] + TRACK_GAP
+        if bkind != tkind:
+            # n-well 0.31 from the NMOS active, and the PMOS pSD 0.30 from the NMOS gates
+            self.y_top = max(self.y_top, self.y_bottom + 0.62)
+        self.height = self.y_top + Strip(tkind, "t", tgroups, 0.0).height() + RAIL_GAP
+        self.bottom = Strip(bkind, "b", bgroups, self.y_bottom)
+        self.top = Strip(tkind, "t", tgroups, self.y_top)
+        self.collect()
+
+    def collect(self):
+        """Terminals of each net (pads, gates, links, edges) and the fixed shapes for the checks."""
+        self.fixed = []             # (layer, net, box)
+        self.supply = []            # (pad box, rail y, net)
+        self.fills = []             # Metal1 on signal pads
+        self.terminals = {}
+        rails = {"b": 0.0, "t": self.height}
+        gates = {}
+        for strip in (self.bottom, self.top):
+            via_y = self.y_bottom - 0.15 if strip.side == "b" else self.y_top + 0.15
+            for device, gate, nets in strip.devices:
+                for box, net in zip(device.pads, nets):
+                    self.fixed.append((M1, net, box))
+                    if net == RAIL_NET[strip.kind]:
+                        self.supply.append((box, rails[strip.side], net))
+                        continue
+                    # a short pad gets Metal1 for the least area, towards its rail but 0.18 clear of
+                    # it, and wider where the room to the rail is short; a bridged pad has the bridge's
+                    x = box.center().x
+                    bridged = any(abs(b.left - x) < 0.01 or abs(b.right - x) < 0.01 for _, b in strip.bridges)
+                    if box.height() < 0.60 and not bridged:
+                        if strip.side == "b":
+                            high = box.top
+                            low = max(high - 0.45, rails["b"] + 0.33)
+                        else:
+                            low = box.bottom
+                            high = min(low + 0.45, rails["t"] - 0.33)
+                        half = max(0.105, 0.0475 / (high - low))
+                        fill = db.DBox(x - half, low, x + half, high)
+                        self.fills.append(fill)
+                        self.fixed.append((M1, net, fill))
+                    term = ("pad", box.center().x, via_y, strip.side)
+                    bridged = any(abs(b.right - x) < 0.01 for _, b in strip.bridges)
+                    if not bridged and term not in self.terminals.setdefault(net, []):
+                        self.terminals[net].append(term)
+                for box in device.gates:
+                    self.fixed.append((POLY, gate, box))
+                    gates.setdefault(gate, []).append((box, strip.side))
+        for box, y, net in self.supply:
+            self.fixed.append((M1, net, db.DBox(box.left, min(box.bottom, y), box.right, max(box.top, y))))
+        for strip in (self.bottom, self.top):
+            for net, box in strip.bridges:
+                low, high = (0.33, box.top) if strip.side == "b" else (box.bottom, self.height - 0.33)
+                self.fills.append(db.DBox(box.left - 0.105, low, box.right + 0.105, high))
+                self.fixed.append((M1, net, self.fills[-1]))
+        for y, kind in ((0.0, self.kinds[0]), (self.height, self.kinds[1])):
+            self.fixed.append((M1, RAIL_NET[kind], self.rail_box(y)))
+
+        # gates of one net that face each other across the channel share one poly line
+        for net, found in gates.items():
+            merged = []
+            for box, side in sorted(found, key=lambda g: g[0].center().x):
+                if merged and merged[-1][1] not in (side, "bt") and box.left - merged[-1][0].right < 0.18:
+                    last = merged[-1][0]
+                    low, high = (last, box) if side == "t" else (box, last)
+                    merged[-1] = (last + box, "bt", low, high)
+                else:
+                    merged.append((box, side))
+            self.terminals.setdefault(net, []).extend(("gate",) + tuple(m) for m in merged)
+        for net in self.links:
+            self.terminals.setdefault(net, []).append(("link",))
+        for net, (x, way) in self.edges.items():
+            self.terminals.setdefault(net, []).append(("edge", x, way))
+
+        # a supply net with a gate here reaches its track from the nearest pad on its own rail
+        for net in ("VSS", "VDDP"):
+            pads = [s for s in self.supply if s[2] == net]
+            if net in self.terminals and pads:
+                gx = min(t[1].center().x for t in self.terminals[net] if t[0] == "gate")
+                box, y, _ = min(pads, key=lambda s: abs(s[0].center().x - gx))
+                via_y = self.y_bottom - 0.15 if y == 0.0 else self.y_top + 0.15
+                self.terminals[net].append(("pad", box.center().x, via_y, "b" if y == 0.0 else "t"))
+
+        # nets on a track: any with a gate or a link, or with pads in more than one column
+        self.routed, self.columns = [], []
+        for net, terms in self.terminals.items():
+            kinds = {t[0] for t in terms}
+            columns = {round(t[1], 3) for t in terms if t[0] in ("pad", "edge")}
+            if kinds & {"gate", "link"} or len(columns) > 1:
+                self.routed.append(net)
+            elif kinds == {"pad"} and len(terms) == 1:
+                continue    # a node inside a series stack
+            else:
+                self.columns.append(net)
+
+    @staticmethod
+    def rail_box(y):
+        return db.DBox(PERI_LEFT, y - 0.15, PERI_RIGHT, y + 0.15)
+
+    # ---- shapes of one net ----
+
+    def net_shapes(self, net, track, link=None):
+        """(layer, box) of a net on track index track, or joined in one column (track None); its
+        link stack, if it has one, at x = link."""
+        shapes = []
+        terms = self.terminals[net]
+        if track is None:
+            pads = [t for t in terms if t[0] == "pad"]
+            x, ys = pads[0][1], [t[2] for t in pads]
+            for y in ys:
+                shapes += [(M1, box_at(x, y, 0.105, 0.145)), (V1, box_at(x, y, 0.095, 0.095))]
+            low, high = min(ys) - 0.145, max(ys) + 0.145
+            for term in terms:
+                if term[0] == "edge":
+                    low, high = (low, self.height + 0.30) if term[2] == "up" else (-0.30, high)
+            shapes.append((M2, db.DBox(x - 0.105, low, x + 0.105, high)))
+            return shapes
+        ty = self.tracks[track]
+        xs = []
+        for term in terms:
+            if term[0] == "pad":
+                _, x, vy, side = term
+                shapes += [(M1, box_at(x, vy, 0.105, 0.145)), (V1, box_at(x, vy, 0.095, 0.095)),
+                           (M2, db.DBox(x - 0.105, min(vy, ty) - 0.145, x + 0.105, max(vy, ty) + 0.145)),
+                           (V1, box_at(x, ty, 0.095, 0.095)), (M1, box_at(x, ty, 0.145, 0.105))]
+            elif term[0] == "gate":
+                box, side = term[1], term[2]
+                x = box.center().x
+                if side == "bt":
+                    # the two gates' own lines, joined by the contact's pad
+                    low, high = term[3], term[4]
+                    shapes += [(POLY, db.DBox(low.left, low.top, low.right, ty + 0.15)),
+                               (POLY, db.DBox(high.left, ty - 0.15, high.right, high.bottom))]
+                elif side == "t":
+                    shapes.append((POLY, db.DBox(box.left, ty - 0.15, box.right, box.bottom)))
+                else:
+                    shapes.append((POLY, db.DBox(box.left, box.top, box.right, ty + 0.15)))
+                shapes += [(POLY, box_at(x, ty, max(0.15, box.width() / 2), 0.15)),
+                           (CONT, box_at(x, ty, 0.08, 0.08)), (M1, box_at(x, ty, 0.13, 0.08))]
+            elif term[0] == "link":
+                x = link
+                below, above = self.reach[net]
+                low = self.y_bottom if below else ty - 0.145
+                high = self.y_top if above else ty + 0.145
+                # on the net's own pad column the pad's Metal2 gives the area; elsewhere a square
+                own = any(t[0] == "pad" and abs(t[1] - x) < 0.01 for t in terms)
+                pad2 = box_at(x, ty, 0.105, 0.145) if own else box_at(x, ty, 0.19, 0.19)
+                shapes += [(M1, box_at(x, ty, 0.145, 0.105)), (V1, box_at(x, ty, 0.095, 0.095)),
+                           (M2, pad2), (V2, box_at(x, ty, 0.095, 0.095)),
+                           (M3, db.DBox(x - 0.105, low, x + 0.105, high))]
+            else:
+                _, x, way = term
+                low, high = (ty - 0.145, self.height + 0.30) if way == "up" else (-0.30, ty + 0.145)
+                shapes += [(M2, db.DBox(x - 0.105, low, x + 0.105, high)),
+                           (V1, box_at(x, ty, 0.095, 0.095)), (M1, box_at(x, ty, 0.145, 0.105))]
+            xs.append(x)
+        shapes = self.merge_close(shapes, ty)
+        shapes.append((M1, db.DBox(min(xs), ty - 0.08, max(xs), ty + 0.08)))
+        # the line at full pad height where two pads on it would leave a notch
+        ends = sorted((b.left, b.right) for s, b in shapes if s == M1 and abs(b.center().y - ty) < 0.01 and b.height() > 0.17)
+        for (_, right), (left, _) in zip(ends, ends[1:]):
+            if 0.0 < left - right < 0.20:
+                shapes.append((M1, db.DBox(right, ty - 0.105, left, ty + 0.105)))
+        if max(xs) - min(xs) < 0.45:
+            # a short net: enough Metal1 for the least area
+            middle = (min(xs) + max(xs)) / 2
+            shapes.append((M1, box_at(middle, ty, 0.225, 0.105)))
+        return shapes
+
+    @staticmethod
+    def merge_close(shapes, ty):
+        """Fill the gap between a net's own Metal2 pieces where they face each other closer than
+        the spacing rule, and keep only the first of its vias on the track closer than 0.41 um."""
+        metal2 = [b for s, b in shapes if s == M2]
+        fillers = []
+        for i, one in enumerate(metal2):
+            for other in metal2[i + 1:]:
+                if not 0.0 < spacing(one, other) < SPACE[M2]:
+                    continue
+                low, high = max(one.bottom, other.bottom), min(one.top, other.top)
+                left, right = max(one.left, other.left), min(one.right, other.right)
+                if high > low:
+                    fillers.append(db.DBox(min(one.right, other.right), low, max(one.left, other.left), high))
+                elif right > left:
+                    fillers.append(db.DBox(left, min(one.top, other.top), right, max(one.bottom, other.bottom)))
+        kept, result = [], []
+        for spec, box in shapes:
+            if spec == V1 and abs(box.center().y - ty) < 0.01:
+                if any(0.01 < abs(box.center().x - k.center().x) < 0.41 for k in kept):
+                    continue
+                kept.append(box)
+            result.append((spec, box))
+        return result + [(M2, b) for b in fillers]
+
+    # ---- track assignment ----
+
+    def clash(self, net, shapes, other_net, others):
+        """True if the shapes of two nets short or break a spacing rule. Shapes of one net are
+        left to the DRC: most that come close are joined by a third."""
+        if other_net == net:
+            return False
+        for spec, box in shapes:
+            rule = SPACE.get(spec)
+            if rule is None:
+                continue
+            for other_spec, other in others:
+                if other_spec != spec:
+                    continue
+                gap = spacing(box, other)
+                if gap < rule - 1e-6:
+                    return True
+        return False
+
+    def route(self, most=10):
+        """Fewest tracks that take every net; False if none up to most."""
+        for count in range(1, most + 1):
+            self.place(count)
+            fixed = list(self.fixed)
+            for net in self.columns:
+                fixed += [(s, net, b) for s, b in self.net_shapes(net, None)]
+            found = self.solve(fixed, count)
+            if found is not None:
+                self.assignment = found
+                return True
+        return False
+
+    def solve(self, fixed, count):
+        """Tracks for the routed nets: each net's tracks clear of the fixed shapes, then a search
+        over pairs of nets that clear each other."""
+        groups = {}
+        for spec, net, box in fixed:
+            groups.setdefault(net, []).append((spec, box))
+        fixed = [(net, shapes, bound(shapes)) for net, shapes in groups.items()]
+        options = {}
+        for net in self.passes:
+            options[net] = []
+            for x in self.link_places(net):
+                line = [(M3, db.DBox(x - 0.105, self.y_bottom, x + 0.105, self.y_top))]
+                options[net].append(((None, x), line, bound(line)))
+        for net in self.routed:
+            options[net] = []
+            for link in self.link_places(net):
+                for track in self.preference(net):
+                    shapes = self.net_shapes(net, track, link)
+                    edge = bound(shapes)
+                    if not any(near(edge, fbound) and self.clash(net, shapes, fnet, fshapes)
+                               for fnet, fshapes, fbound in fixed):
+                        options[net].append(((track, link), shapes, edge))
+            if not options[net]:
+                return None
+        memo = {}
+
+        def fits(a, oa, b, ob):
+            key = (a, oa[0], b, ob[0])
+            if key not in memo:
+                memo[key] = not (near(oa[2], ob[2]) and self.clash(a, oa[1], b, ob[1]))
+            return memo[key]
+
+        # least remaining options first, each choice checked forward against every open net
+        done, budget = {}, [20000]
+
+        def search(domains):
+            if not domains:
+                return True
+            budget[0] -= 1
+            if budget[0] < 0:
+                return False
+            net = min(domains, key=lambda n: (len(domains[n]), -self.span(n)))
+            rest = {n: d for n, d in domains.items() if n != net}
+            for option in domains[net]:
+                narrowed = {}
+                for other, choices in rest.items():
+                    keep = [c for c in choices if fits(net, option, other, c)]
+                    if not keep:
+                        break
+                    narrowed[other] = keep
+                else:
+                    done[net] = option[0]
+                    if search(narrowed):
+                        return True
+                    del done[net]
+            return False
+
+        return dict(done) if search(dict(options)) else None
+
+    def link_places(self, net):
+        """Pad columns for a net's link stack, nearest its other terminals first."""
+        if net not in self.links and net not in self.passes:
+            return [None]
+        pads = sorted({round(b.center().x, 3) for strip in (self.bottom, self.top)
+                       for d, _, _ in strip.devices for b in d.pads})
+        places = [x for x in pads + [pads[0] - 0.51, pads[-1] + 0.51]
+                  if LINK_LEFT <= x <= LINK_RIGHT and all(abs(x - a) > 0.01 for a in self.avoid.get(net, ()))]
+        xs = self.xs(net) if net in self.terminals else []
+        middle = sum(xs) / len(xs) if xs else (pads[0] + pads[-1]) / 2
+        return sorted(places, key=lambda x: abs(x - middle))
+
+    def xs(self, net):
+        if net not in self.terminals:
+            return []
+        return [t[1].center().x if t[0] == "gate" else t[1] for t in self.terminals[net] if t[0] != "link"]
+
+    def span(self, net):
+        xs = self.xs(net)
+        return max(xs) - min(xs) if xs else 0.0
+
+    def preference(self, net):
+        """Tracks nearest the net's pads first."""
+        ys = [t[2] for t in self.terminals[net] if t[0] == "pad"]
+        middle = sum(ys) / len(ys) if ys else (self.tracks[0] + self.tracks[-1]) / 2
+        return sorted(range(len(self.tracks)), key=lambda k: abs(self.tracks[k] - middle))
+
+    # ---- drawing ----
+
+    def draw(self, cell, y0):
+        """Draw the row with its bottom rail at y0; returns a point on each routed net's track."""
+        for strip in (self.bottom, self.top):
+            for device, _, _ in strip.devices:
+                device.draw(cell, y0)
+            for _, box in strip.bridges:
+                rect(cell, ACTIV, box.left, y0 + box.bottom, box.right, y0 + box.top)
+        for box, y, net in self.supply:
+            rect(cell, M1, box.left, y0 + min(box.bottom, y), box.right, y0 + max(box.top, y))
+        for box in self.fills:
+            rect(cell, M1, box.left, y0 + box.bottom, box.right, y0 + box.top)
+        for y, kind in ((0.0, self.kinds[0]), (self.height, self.kinds[1])):
+            box = self.rail_box(y)
+            rect(cell, M1, box.left, y0 + box.bottom, box.right, y0 + box.top)
+            tap(cell, STRAP_VSS + 0.40, y0 + y - 0.15, STRAP_VDDP - 0.40, y0 + y + 0.15, well=(kind == "p"))
+        for strip in (self.bottom, self.top):
+            if strip.kind == "p":
+                # n-well from 0.31 inside the channel (across it between two PMOS strips) to past the rail's tie
+                low, high = (-0.39, self.y_bottom + 0.31) if strip.side == "b" else (self.y_top - 0.31, self.height + 0.39)
+                if self.kinds == ("p", "p"):
+                    low, high = -0.39, self.height + 0.39
+                rect(cell, NWELL, PERI_LEFT, y0 + low, PERI_RIGHT, y0 + high)
+        for net in self.columns:
+            for spec, box in self.net_shapes(net, None):
+                rect(cell, spec, box.left, y0 + box.bottom, box.right, y0 + box.top)
+        marks = {}
+        for net, (track, link) in self.assignment.items():
+            if track is None:
+                rect(cell, M3, link - 0.105, y0 + self.y_bottom, link + 0.105, y0 + self.y_top)
+                continue
+            for spec, box in self.net_shapes(net, track, link):
+                rect(cell, spec, box.left, y0 + box.bottom, box.right, y0 + box.top)
+            xs = self.xs(net)
+            marks[net] = ((min(xs) + max(xs)) / 2 if xs else link, y0 + self.tracks[track])
+        return marks
+
+
+def junction(y_low, y_high, nets):
+    """Metal3 and Metal4 that join the nets' lines between two rows, nets {net: (x below, x above)}:
+    from x below at y_low up to a jog level, across (on Metal3 for a short step, else Metal4), up to
+    x above at y_high. Returns {net: (level, pieces)} or None."""
+    jogs = [net for net, (xa, xb) in nets.items() if abs(xa - xb) > 0.01]
+    levels = [y_low + 0.30 + TRACK_PITCH * k for k in range(int((y_high - y_low - 0.60) / TRACK_PITCH) + 1)]
+    placed = {}
+
+    def pieces(net, level):
+        xa, xb = nets[net]
+        if level is None:
+            return [(M3, db.DBox(xa - 0.105, y_low, xa + 0.105, y_high))]
+        if abs(xa - xb) < 0.42:
+            return [(M3, db.DBox(xa - 0.105, y_low, xa + 0.105, level + 0.105)),
+                    (M3, db.DBox(xb - 0.105, level - 0.105, xb + 0.105, y_high)),
+                    (M3, db.DBox(min(xa, xb) - 0.105, level - 0.105, max(xa, xb) + 0.105, level + 0.105))]
+        return [(M3, db.DBox(xa - 0.105, y_low, xa + 0.105, level + 0.145)),
+                (M3, db.DBox(xb - 0.105, level - 0.145, xb + 0.105, y_high)),
+                (M4, db.DBox(min(xa, xb) - 0.145, level - 0.105, max(xa, xb) + 0.145, level + 0.105))]
+
+    def clear(net, shapes):
+        for other, (_, found) in placed.items():
+            for spec, box in shapes:
+                for ospec, obox in found:
+                    if spec == ospec and spacing(box, obox) < 0.21:
+                        return False
+        return True
+
+    for net in nets:
+        if net not in jogs:
+            shapes = pieces(net, None)
+            if not clear(net, shapes):
+                return None
+            placed[net] = (None, shapes)
+
+    def search(k):
+        if k == len(jogs):
+            return True
+        for level in levels:
+            shapes = pieces(jogs[k], level)
+            if clear(jogs[k], shapes):
+                placed[jogs[k]] = (level, shapes)
+                if search(k + 1):
+                    return True
+                del placed[jogs[k]]
+        return False
+
+    return placed if search(0) else None
+
+
+def draw_block(cell, rows, y):
+    """Route and draw rows upwards from y, each row's link stacks joined to the next row's; returns
+    the top rail's y and a point on each net's track."""
+    spans = {}
+    for index, row in enumerate(rows):
+        for net in row.links:
+            low, high = spans.get(net, (index, index))
+            spans[net] = (min(low, index), max(high, index))
+    bottoms, joins = [], []
+    for below, above in zip(rows, rows[1:]):
+        if below.spec[1][0] != above.spec[0][0]:
+            fail(f"rows {below.name} and {above.name} meet with a rail of each kind")
+    for index, row in enumerate(rows):
+        row.reach = {net: (spans[net][0] < index, spans[net][1] > index) for net in row.links}
+        row.passes = [net for net, (low, high) in spans.items() if low < index < high and net not in row.links]
+        for attempt in range(20):
+            if not row.route():
+                fail(f"row {row.name} does not route")
+            if index == 0:
+                break
+            below, y_low = rows[index - 1], bottoms[-1] + rows[index - 1].y_top
+            nets = {net: (below.assignment[net][1], row.assignment[net][1]) for net, (low, high) in spans.items()
+                    if low < index <= high}
+            found = junction(y_low, y + row.y_bottom, nets)
+            if found is not None:
+                joins.append(found)
+                break
+            # move the link that lands nearest another net's line from below
+            worst = min(nets, key=lambda n: min((abs(nets[n][1] - nets[o][0]) for o in nets if o != n), default=9))
+            row.avoid.setdefault(worst, []).append(nets[worst][1])
         else:
-            ng = int(rest)
-    return (float(w), l, ng, gate, *nets)
+            fail(f"no joins between rows {rows[index - 1].name} and {row.name}")
+        bottoms.append(y)
+        y += row.height
+    marks = {}
+    for row, y0 in zip(rows, bottoms):
+        print(f"column.py: row {row.name}: {len(row.routed)} nets on {len(row.tracks)} tracks, "
+              f"{row.height:.2f} um tall")
+        for net, point in row.draw(cell, y0).items():
+            marks.setdefault(net, point)
+    for found in joins:
+        for net, (level, shapes) in found.items():
+            for spec, box in shapes:
+                rect(cell, spec, box.left, box.bottom, box.right, box.top)
+            if level is not None and shapes[-1][0] == M4:
+                for x in (shapes[0][1].center().x, shapes[1][1].center().x):
+                    rect(cell, V3, x - 0.095, level - 0.095, x + 0.095, level + 0.095)
+
+    # each rail to its strap on Metal4
+    for row, y0 in zip(rows, bottoms):
+        for y, kind in ((y0, row.kinds[0]), (y0 + row.height, row.kinds[1])):
+            supply_stack(cell, STRAP_VSS if kind == "n" else STRAP_VDDP, y)
+    rect(cell, M4, STRAP_VSS - 0.13, bottoms[0] - 0.15, STRAP_VSS + 0.13, y + 0.15)
+    rect(cell, M4, STRAP_VDDP - 0.13, bottoms[0] - 0.15, STRAP_VDDP + 0.13, y + 0.15)
+    return y, marks
 
 
-def draw_periphery(cell, rows, chains, y, straps=()):
-    block = Periphery(cell, y, chains, straps)
-    for row in rows:
-        if row == "taps":
-            block.taps()
-        else:
-            nmos, pmos = row
-            block.slot(device_spec(*nmos) if nmos else None, device_spec(*pmos) if pmos else None)
-    return block
+def supply_stack(cell, x, y):
+    """Via1 to Via3 on one point of a rail, square pads between for the least area."""
+    for cut in (V1, V2, V3):
+        rect(cell, cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for metal in (M2, M3):
+        rect(cell, metal, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+    rect(cell, M4, x - 0.13, y - 0.145, x + 0.13, y + 0.145)
 
 
-# tracks of the write driver and the read periphery (index into TRACKS; 0 is ground)
-WDRV_TRACKS = {"VSS": 0, "ISO": 1, "isob": 2, "WEN": 3, "wenb": 4, "en": 3, "CLR": 4, "nclr": 1, "pu1": 2,
-               "D": 4, "db": 5, "pu2": 4, "pd1": 3, "pd2": 5, "WBL": 1, "WBLB": 3}
-RDPER_TRACKS = {"VSS": 0, "LEN": 1, "RET": 2, "pcgb": 3, "pf1": 3, "PRE_N": 4, "pcg": 4, "lenb": 4,
-                "RBL": 5, "nf1": 5, "qb": 6, "so": 7, "retb": 7, "Q": 7}
+# write driver, as cells/wdrv.spice, in three rows: the input inverters and the CLR NAND; the
+# NOR3 that makes the drive enable beside the two pull-up NAND gates it feeds; the bitline drivers
+# (their outputs under the array's bitline tracks) beside the two pull-down NAND gates
+WDRV_ROWS = [
+    Row("wdrv 1",
+        ("p", [(-0.24, [("0.45", "WEN", "wenb", "VDDP"), ("0.45", "D", "VDDP", "db")]),
+               (1.29, [("0.45", "ISO", "isob", "VDDP")]),
+               (2.31, [("0.45", "isob", "VDDP", "nclr"), ("0.45", "CLR", "nclr", "VDDP")])]),
+        ("n", [(-0.24, [("0.3", "WEN", "wenb", "VSS"), ("0.3", "D", "VSS", "db")]),
+               (1.29, [("0.3", "ISO", "isob", "VSS")]),
+               (2.31, [("0.6", "isob", "VSS", "n5"), ("0.6", "CLR", "n5", "nclr")])]),
+        links=("wenb", "db", "D", "CLR", "ISO", "nclr")),
+    Row("wdrv 2",
+        ("n", [(-0.24, [("0.3", "wenb", "VSS", "en"), ("0.3", "CLR", "en", "VSS"), ("0.3", "ISO", "VSS", "en")]),
+               (1.80, [("0.6", "en", "pu1", "n6"), ("0.6", "D", "n6", "VSS"),
+                       ("0.6", "db", "VSS", "n7"), ("0.6", "en", "n7", "pu2")])]),
+        ("p", [(-0.24, [("0.9", "wenb", "VDDP", "en1"), ("0.9", "CLR", "en1", "en2"), ("0.9", "ISO", "en2", "en")]),
+               (1.80, [("0.45", "en", "VDDP", "pu1"), ("0.45", "D", "pu1", "VDDP"),
+                       ("0.45", "db", "VDDP", "pu2"), ("0.45", "en", "pu2", "VDDP")])]),
+        links=("wenb", "db", "D", "CLR", "ISO", "nclr", "pu1", "pu2")),
+    Row("wdrv 3",
+        ("p", [(TRACK_WBL - 0.85, [("1.6/2", "pu1", "VDDP", "WBL", "VDDP"), ("1.6/2", "pu2", "VDDP", "WBLB", "VDDP")]),
+               (TRACK_WBL + 1.70, [("0.45", "nclr", "VDDP", "pd2"), ("0.45", "pu1", "pd2", "VDDP"),
+                                   ("0.45", "pu2", "VDDP", "pd1"), ("0.45", "nclr", "pd1", "VDDP")])]),
+        ("n", [(TRACK_WBL - 0.34, [("0.8", "pd1", "WBL", "VSS"), ("0.8", "pd2", "VSS", "WBLB")]),
+               (TRACK_WBL + 1.70, [("0.6", "nclr", "pd2", "n9"), ("0.6", "pu1", "n9", "VSS"),
+                                   ("0.6", "pu2", "VSS", "n8"), ("0.6", "nclr", "n8", "pd1")])]),
+        links=("pu1", "pu2", "nclr"),
+        edges={"WBL": (TRACK_WBL - 0.34, "up"), "WBLB": (TRACK_WBL + 0.68, "up")}),
+]
+
+
+# read periphery, as cells/rdper.spice, from the array upwards: the precharge and its gate, the
+# NMOS of the gate under the PMOS they share an input with; the sense PMOS and the keeper's
+# switch; the latch input NMOS and the sense NMOS under the keeper's long PMOS; the latch with
+# the control inverters; the output inverter and the last feedback PMOS
+RDPER_ROWS = [
+    Row("rdper 1",
+        ("n", [(0.035, [("0.15", "LEN", "pcgb", "VSS")]),
+               (0.975, [("0.15", "PRE_N", "VSS", "pcgb")], "bridge"),
+               (1.915, [("0.15", "RET", "pcgb", "VSS"), ("0.15", "pcgb", "VSS", "pcg")], "bridge")]),
+        ("p", [(-0.15, [("0.15/0.5", "LEN", "pcgb", "pg2"), ("0.15/0.5", "PRE_N", "pg2", "pg1"),
+                        ("0.15/0.5", "RET", "pg1", "VDDP"), ("0.3", "pcgb", "VDDP", "pcg")]),
+               (3.69, [("0.6", "pcg", "VDDP", "RBL")])]),
+        links=("RBL", "RET", "LEN"),
+        edges={"RBL": (3.84, "down")}),
+    Row("rdper 2",
+        ("p", [(-0.15, [("0.6/4", "RBL", "ps1", "so", "ps1", "so", "ps1")]),
+               (2.70, [("0.15", "so", "RBL", "pk1")])]),
+        ("p", [(0.42, [("0.6/4", "RET", "VDDP", "ps1", "VDDP", "ps1", "VDDP")])]),
+        links=("RBL", "so", "RET", "pk1")),
+    Row("rdper 3",
+        ("p", [(-0.15, [("0.15/2.0", "VSS", "VDDP", "pk1")])]),
+        ("n", [(-0.15, [("0.6", "so", "VSS", "nl1"), ("0.6", "LEN", "nl1", "qb")]),
+               (1.38, [("0.15", "RBL", "VSS", "so"), ("0.15", "RET", "so", "VSS")])]),
+        links=("RBL", "so", "RET", "LEN", "qb", "pk1")),
+    Row("rdper 4",
+        ("n", [(-0.15, [("0.15", "Q", "VSS", "nf1"), ("0.15", "lenb", "nf1", "qb"), ("0.15", "RET", "qb", "nf1")]),
+               (3.03, [("0.15", "LEN", "lenb", "VSS"), ("0.15", "RET", "VSS", "retb")])]),
+        ("p", [(-0.15, [("0.3", "so", "VDDP", "pl1"), ("0.3", "lenb", "pl1", "pl2"), ("0.3", "RET", "pl2", "qb"),
+                        ("0.15", "LEN", "qb", "pf1"), ("0.15", "Q", "pf1", "VDDP")]),
+               (3.03, [("0.3", "LEN", "lenb", "VDDP"), ("0.15", "RET", "VDDP", "retb")])]),
+        links=("so", "RET", "LEN", "qb", "Q", "retb", "pf1")),
+    Row("rdper 5",
+        ("p", [(-0.15, [("0.6/4", "qb", "VDDP", "Q", "VDDP", "Q", "VDDP")]),
+               (2.70, [("0.15", "retb", "qb", "pf1")])]),
+        ("n", [(1.00, [("0.45", "qb", "VSS", "Q")])]),
+        links=("qb", "Q", "retb", "pf1")),
+]
+
 PORTS = {"D", "WEN", "CLR", "ISO", "PRE_N", "LEN", "RET", "Q"}
-
-
-def jog(top, start, end, y):
-    """Move a vertical line from x = start to x = end on Metal3 at height y; the ground strap
-    (at TRACK_VSS) is on Metal4, every other line on Metal2."""
-    for x in (start, end):
-        if x == TRACK_VSS:
-            via3(top, x, y)
-        else:
-            via2(top, x, y)
-    rect(top, M3, min(start, end), y - 0.10, max(start, end), y + 0.10)
-
-
-def vddp_stack(top, y):
-    """VDDP rail (Metal1) up to its strap on Metal4."""
-    via1(top, RAIL_X, y, up="y")
-    via2(top, RAIL_X, y, up="y")
-    via3(top, RAIL_X, y, low="y")
-    rect(top, M2, RAIL_X - 0.105, y - 0.35, RAIL_X + 0.105, y + 0.35)
-    rect(top, M3, RAIL_X - 0.105, y - 0.35, RAIL_X + 0.105, y + 0.35)
+GAP = 0.80          # a periphery block's outer rail to the array, or to the header
 
 
 def draw_column():
     top = layout.create_cell("column")
 
-    # write driver at the bottom
-    wdrv = draw_periphery(top, WDRV, WDRV_CHAINS, 0.0)
-    wdrv_top = wdrv.top_edge
-    spans = wdrv.finish(WDRV_TRACKS, {"WBL": wdrv_top, "WBLB": wdrv_top, "VSS": wdrv_top})
-    rect(top, NWELL, PERI_NWELL[0], -0.80, PERI_NWELL[1], wdrv_top)
-    rect(top, M1, RAIL_X - 0.15, -0.80, RAIL_X + 0.15, wdrv_top)
-    vddp_stack(top, wdrv_top - 0.40)
+    # write driver at the bottom, its top rail on VSS
+    print("column.py: write driver")
+    wdrv_top, marks = draw_block(top, WDRV_ROWS, 0.0)
+    base = wdrv_top + GAP
 
-    # jog the write bitlines to the array's tracks and ground to its strap
-    base = wdrv_top + 3.0
-    for k, (net, end) in enumerate((("WBLB", TRACK_WBLB), ("WBL", TRACK_WBL), ("VSS", TRACK_VSS))):
-        start, y = TRACKS[WDRV_TRACKS[net]], wdrv_top + 0.50 + 0.75 * k
-        rect(top, M2, start - 0.105, wdrv_top, start + 0.105, y)
-        jog(top, start, end, y)
-        if net != "VSS":
-            rect(top, M2, end - 0.10, y, end + 0.10, base)
-    rect(top, M4, TRACK_VSS - 0.15, wdrv_top + 2.0, TRACK_VSS + 0.15, base)
+    # write bitlines up to the array's tracks, each stepping over on Metal2
+    for net, track in (("WBL", TRACK_WBL), ("WBLB", TRACK_WBLB)):
+        x = WDRV_ROWS[-1].edges[net][0]
+        step = wdrv_top + 0.45
+        rect(top, M2, x - 0.105, wdrv_top, x + 0.105, step + 0.105)
+        rect(top, M2, min(x, track) - 0.105, step - 0.105, max(x, track) + 0.105, step + 0.105)
+        rect(top, M2, track - 0.10, step - 0.105, track + 0.10, base)
 
     # the sixteen cells, their taps and the header
+    print("column.py: array")
     array_top = draw_array(top, base)
 
-    # read periphery above the header, its read bitline and ground jogged in from below
-    rdper_base = array_top + 3.0
-    rdper = draw_periphery(top, RDPER, RDPER_CHAINS, rdper_base, RDPER_STRAPS)
-    peri_top = rdper.top_edge
-    rbl_y, vss_y = array_top + 0.50, array_top + 1.25
-    spans.update(rdper.finish(RDPER_TRACKS, {"RBL": rbl_y, "VSS": vss_y}))
-    rect(top, M2, TRACK_RBL - 0.10, array_top - HDR_HEIGHT, TRACK_RBL + 0.10, rbl_y)
-    jog(top, TRACK_RBL, TRACKS[RDPER_TRACKS["RBL"]], rbl_y)
-    rect(top, M4, TRACK_VSS - 0.15, array_top, TRACK_VSS + 0.15, vss_y)
-    jog(top, TRACK_VSS, TRACKS[0], vss_y)
-    rect(top, NWELL, PERI_NWELL[0], rdper_base - 0.80, PERI_NWELL[1], peri_top)
-    rect(top, M1, RAIL_X - 0.15, rdper_base - 0.80, RAIL_X + 0.15, peri_top)
-    vddp_stack(top, rdper_base - 0.40)
-    rect(top, M4, RAIL_X - 0.15, wdrv_top - 0.75, RAIL_X + 0.15, rdper_base - 0.05)
+    # read periphery above the header, its bottom rail on VSS
+    print("column.py: read periphery")
+    rdper_base = array_top + GAP
+    rdper_top, found = draw_block(top, RDPER_ROWS, rdper_base)
+    marks.update(found)
+
+    # read bitline from the header to where it enters the first row
+    rbl_x = RDPER_ROWS[0].edges["RBL"][0]
+    step = array_top + 0.35
+    rect(top, M2, TRACK_RBL - 0.10, array_top - HDR_HEIGHT, TRACK_RBL + 0.10, step + 0.105)
+    rect(top, M2, TRACK_RBL - 0.10, step - 0.105, rbl_x + 0.105, step + 0.105)
+    rect(top, M2, rbl_x - 0.105, step - 0.105, rbl_x + 0.105, rdper_base - 0.30)
+
+    # ground: the array's strap on Metal4 over to the left-hand straps of both blocks
+    for y in (wdrv_top + 0.40, rdper_base - 0.40):
+        rect(top, M4, STRAP_VSS - 0.13, y - 0.15, TRACK_VSS + 0.15, y + 0.15)
+    rect(top, M4, STRAP_VSS - 0.13, wdrv_top, STRAP_VSS + 0.13, wdrv_top + 0.55)
+    rect(top, M4, STRAP_VSS - 0.13, rdper_base - 0.55, STRAP_VSS + 0.13, rdper_base)
+    rect(top, M4, TRACK_VSS - 0.15, wdrv_top + 0.25, TRACK_VSS + 0.15, base)
+    rect(top, M4, TRACK_VSS - 0.15, array_top - 0.10, TRACK_VSS + 0.15, rdper_base - 0.25)
+
+    # VDDP: the right-hand straps of both blocks joined on Metal4 past the array
+    rect(top, M4, STRAP_VDDP - 0.13, wdrv_top - 1.0, STRAP_VDDP + 0.13, rdper_base + 1.0)
 
     # port labels
-    label(top, M1, RAIL_X, 1.0, "VDDP")
+    first = WDRV_ROWS[0]
+    label(top, M1, PERI_RIGHT - 0.10, 0.0 if first.kinds[0] == "p" else first.height, "VDDP", half=0.08)
     label(top, M4, TRACK_VSS, base + 0.6, "VSS")
     label(top, M4, TRACK_VDD, base + 0.6, "VDD")
-    for net in PORTS:
-        low, high = spans[net]
-        tracks = WDRV_TRACKS if net in WDRV_TRACKS else RDPER_TRACKS
-        label(top, M2, TRACKS[tracks[net]], (low + high) / 2, net)
+    for net in sorted(PORTS):
+        x, y = marks[net]
+        label(top, M1, x, y, net, half=0.07)
     return top
 
 

@@ -9,13 +9,28 @@ module seq_cosim (
     input  logic [23:0] in,
     output logic [25:0] out
 );
+    // The bridges give x while an input is between their thresholds. Verilog takes 0 -> x and x -> 1 as
+    // two rising edges, which clocked every flop twice an edge; each bit here keeps its last known level
+    // instead, as a Schmitt input does. known starts low and first takes the inputs 1 ps in, so a ret
+    // already high at the start gives the flops the rising edge that Verilog's asynchronous reset needs
+    // (the kit's flops reset on the level).
+    logic [23:0] known = '0;
+
+    function automatic void take();
+        for (int i = 0; i < 24; i++)
+            if (in[i] === 1'b0 || in[i] === 1'b1) known[i] = in[i];
+    endfunction
+
+    initial #0.001 take();
+    always @(in) take();
+
     seq u_seq (
-        .clk  (in[0]),
-        .ret  (in[1]),
-        .we   (in[2]),
-        .re   (in[3]),
-        .a    (in[7:4]),
-        .d    (in[23:8]),
+        .clk  (known[0]),
+        .ret  (known[1]),
+        .we   (known[2]),
+        .re   (known[3]),
+        .a    (known[7:4]),
+        .d    (known[23:8]),
         .pre_n(out[0]),
         .rwlen(out[1]),
         .wwlen(out[2]),

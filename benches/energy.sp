@@ -10,9 +10,11 @@ VLD  VLD  0 {vdd}
 * the access supply as a number for the checks (read as @vsupref[dc])
 Vsupref supref 0 {vdd}
 Rsupref supref 0 1meg
-* cycle edges (ns): write cycle from 50, read cycle from 70, precharge cycle from 90, end at 110
-VPRE  pre_s   0 PWL(0n {0*vdd} 40n {0*vdd} 40.15n {1*vdd} 50.2n {1*vdd} 50.35n {0*vdd} 60.2n {0*vdd} 60.35n {1*vdd} 70.2n {1*vdd} 70.35n {0*vdd} 80.2n {0*vdd} 80.35n {1*vdd} 90.2n {1*vdd} 90.35n {0*vdd} 100.2n {0*vdd} 100.35n {1*vdd})
-VWEN  wen_s   0 PWL(0n {0*vdd} 50.2n {0*vdd} 50.35n {1*vdd} 70.2n {1*vdd} 70.35n {0*vdd})
+* cycle edges (ns): write cycle from 50, read cycle from 70, precharge cycle from 90, end at 110;
+* the sequencer's outputs as rtl/seq.sv makes them: pre_n high only in the read's clock-low phase,
+* wen with wwlen in the write's clock-low phase
+VPRE  pre_s   0 PWL(0n {0*vdd} 80.2n {0*vdd} 80.35n {1*vdd} 90.2n {1*vdd} 90.35n {0*vdd})
+VWEN  wen_s   0 PWL(0n {0*vdd} 60.2n {0*vdd} 60.35n {1*vdd} 70.2n {1*vdd} 70.35n {0*vdd})
 VWWL  wwlen_s 0 PWL(0n {0*vdd} 60.2n {0*vdd} 60.35n {1*vdd} 70.2n {1*vdd} 70.35n {0*vdd})
 VRWL  rwlen_s 0 PWL(0n {0*vdd} 80.2n {0*vdd} 80.35n {1*vdd} 90.2n {1*vdd} 90.35n {0*vdd})
 VAQ0  aq0_s   0 PWL(0n {1*vdd})
@@ -24,7 +26,9 @@ VRET  ret_s   0 0
 * sequencer's output buffers on VDDP, as in cells/blarik.spice
 XBpre PRE_N pre_s   VDDP 0 sg13g2_buf_4
 XBlen LEN   rwlen_s VDDP 0 sg13g2_buf_4
-XBwen WEN   wen_s   VDDP 0 sg13g2_buf_4
+XBwen WEN   wen_a   VDDP 0 sg13g2_buf_4
+XDwen wen_d wen_s VDDP 0 sg13g2_dlygate4sd3_1
+XAwen wen_a wen_s wen_d VDDP 0 sg13g2_and2_1
 XBrwl RWLEN rwlen_s VDDP 0 sg13g2_buf_2
 XBwwl WWLEN wwlen_s VDDP 0 sg13g2_buf_2
 XBret RET   ret_s   VLD 0 sg13g2_buf_2
@@ -342,7 +346,7 @@ XCq15 Q15 0 cparasitic c=5f
 .ic v(xcore.xar.xc14.xb15_q)={0*vdd} v(xcore.xar.xc14.xb15_qb)={1*vdd}
 .ic v(xcore.xar.xc15.xb15_q)={1*vdd} v(xcore.xar.xc15.xb15_qb)={0*vdd}
 .save i(VDD) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xcore.xar.xc0.xb3_q) v(xcore.xar.xc1.xb3_q) v(xcore.xar.xc2.xb3_q) v(xcore.xar.xc3.xb3_q) v(xcore.xar.xc4.xb3_q) v(xcore.xar.xc5.xb3_q) v(xcore.xar.xc6.xb3_q) v(xcore.xar.xc7.xb3_q) v(xcore.xar.xc8.xb3_q) v(xcore.xar.xc9.xb3_q) v(xcore.xar.xc10.xb3_q) v(xcore.xar.xc11.xb3_q) v(xcore.xar.xc12.xb3_q) v(xcore.xar.xc13.xb3_q) v(xcore.xar.xc14.xb3_q) v(xcore.xar.xc15.xb3_q)
-.options klu
+.options klu xmu=0.45
 .control
 * the operating point by a 20 ns settling transient: gmin stepping takes minutes on floating bitlines
 optran 0 0 0 100p 20n 0

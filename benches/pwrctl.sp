@@ -28,11 +28,13 @@ xhold reth isoh vddp_hold vdd_hold 0 pwrctl
 xcisoh isoh 0 cparasitic c=200f
 
 * row write inputs through the sequencer's output buffers on VDDP
-* WEN and the word 0xFFFF from 8 ns (clock high), WWLEN from 18 ns for T/2 (clock low)
+* the word 0xFFFF from 8 ns (clock high), WWLEN and WEN from 18 ns for T/2 (clock low)
 VWIN win 0 pwl(0 0 18n 0 18.15n {vdd} 28n {vdd} 28.15n 0)
 xbw wwlen win vddp 0 sg13g2_buf_1
-VEIN ein 0 pwl(0 0 8n 0 8.15n {vdd} 30n {vdd} 30.15n 0)
-xbe wen ein vddp 0 sg13g2_buf_4
+VEIN ein 0 pwl(0 0 18n 0 18.15n {vdd} 28n {vdd} 28.15n 0)
+xbe wen ein_a vddp 0 sg13g2_buf_4
+xde ein_d ein vddp 0 sg13g2_dlygate4sd3_1
+xae ein_a ein ein_d vddp 0 sg13g2_and2_1
 VD0 d0in 0 pwl(0 0 8n 0 8.15n {vdd} 30n {vdd} 30.15n 0)
 xbd0 d0 d0in vddp 0 sg13g2_buf_1
 VDL dlin 0 pwl(0 0 8n 0 8.15n {vdd} 30n {vdd} 30.15n 0)

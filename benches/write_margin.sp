@@ -12,8 +12,11 @@ VWIN win 0 pwl(0 0 1n 0 1.15n {vdd} 11n {vdd} 11.15n 0 21n 0 21.15n {vdd} 31n {v
 xbw wwlen win vdd 0 sg13g2_buf_1
 VIIN iin 0 0
 xbi iso iin vdd 0 sg13g2_buf_1
-VEIN ein 0 pwl(0 0 0.3n 0 0.45n {vdd})
-xbe wen ein vdd 0 sg13g2_buf_4
+* WEN with WWLEN, as the sequencer makes it; the data from the clock's rising edge
+VEIN ein 0 pwl(0 0 1n 0 1.15n {vdd} 11n {vdd} 11.15n 0 21n 0 21.15n {vdd} 31n {vdd} 31.15n 0)
+xbe wen ein_a vdd 0 sg13g2_buf_4
+xde ein_d ein vdd 0 sg13g2_dlygate4sd3_1
+xae ein_a ein ein_d vdd 0 sg13g2_and2_1
 VD0 d0in 0 pwl(0 0 0.3n 0 0.45n {vdd} 11n {vdd} 11.15n 0)
 xbd0 d0 d0in vdd 0 sg13g2_buf_1
 VDL dlin 0 pwl(0 0 0.3n 0 0.45n {vdd})
@@ -322,7 +325,7 @@ while mode lt 8
     let bad = (known eq 2)
     if known eq 0
 
-      * set start word, data and drop; WEN and the data are at their levels from the start
+      * set start word, data and drop; the data are at their levels from the start, WEN rises with WWLEN
       let start0 = 0
       let startload = 0
       let data0 = vd
@@ -339,7 +342,7 @@ while mode lt 8
       let newload = dataload/vd
       let vw = vd - drop
       alter vwl pwl = [ 0 $&vw 1 $&vw ]
-      alter vein pwl = [ 0 $&vd 1 $&vd ]
+      alter vein pwl = [ 0 0 1e-9 0 1.15e-9 $&vd 11e-9 $&vd 11.15e-9 0 ]
       alter vstart0 pwl = [ 0 $&start0 1 $&start0 ]
       alter vstartl pwl = [ 0 $&startload 1 $&startload ]
       alter vd0 pwl = [ 0 $&data0 1 $&data0 ]

@@ -21,7 +21,11 @@ XSEQ GCLK ISO WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D1
 * control buffers on VDDP: buf_4 for the lines across all 16 columns, buf_2 for decoder and assist
 XBpre PRE_N pre_n_s VDDP VSS sg13g2_buf_4
 XBlen LEN   len_s   VDDP VSS sg13g2_buf_4
-XBwen WEN   wen_s   VDDP VSS sg13g2_buf_4
+XBwen WEN   wen_a   VDDP VSS sg13g2_buf_4
+* WEN rises one delay gate late (about 0.8 ns, as long as WWLEN takes to make CLR) and falls at once:
+* drivers enabled ahead of CLR would charge one bitline of each column only for CLR to discharge it
+XDwen wen_d wen_s VDDP VSS sg13g2_dlygate4sd3_1
+XAwen wen_a wen_s wen_d VDDP VSS sg13g2_and2_1
 XBrwl RWLEN rwlen_s VDDP VSS sg13g2_buf_2
 XBwwl WWLEN wwlen_s VDDP VSS sg13g2_buf_2
 XBa0  AQ0 aq0_s VDDP VSS sg13g2_buf_2

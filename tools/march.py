@@ -31,10 +31,11 @@ SEQ = {
 SEQ["gates_wake"] = SEQ["gates"]
 
 # solver settings: plain Newton from zero sends the PSP models to NaN on some draws, so the operating point
-# starts with gmin stepping; the gate netlist powering up from 0 V needs gear, whose damping the trapezoidal
-# rule lacks
-OPTIONS = {"rtl": ".options klu bypass=1 noopiter", "gates": ".options klu bypass=1 noopiter", "gates_wake":
-           ".options klu bypass=1 method=gear"}
+# starts with gmin stepping; the trapezoidal rule runs slightly damped (xmu 0.45 against its 0.5), which
+# stops the step-to-step ringing; the gate netlist powering up from 0 V needs gear, and at reltol 1e-3 it
+# stopped with "timestep too small" at tt (reltol 1e-4 ran through)
+OPTIONS = {"rtl": ".options klu bypass=1 noopiter xmu=0.45", "gates": ".options klu bypass=1 noopiter xmu=0.45",
+           "gates_wake": ".options klu bypass=1 method=gear reltol=1e-4"}
 
 
 def cb(row, inverse=False):

@@ -58,16 +58,21 @@ layout:
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/column_png.py
 
-# RET swept across a write cycle at the slow cold and fast hot corners, recorded in doc/ret_window.md
+# RET swept across a write cycle at the slow cold and fast hot corners, recorded in doc/ret_window.md;
+# every sweep runs and the record is written, failures too, before the target fails on any of them
 ret_window: rtl layout
-	signoff sim $(CONFIG) ret_window --corner ss_cold --at tret=$(RET_OFFSETS) --out build/ret_window/ss_cold
-	signoff sim $(CONFIG) ret_window --corner ff_hot --at tret=$(RET_OFFSETS) --out build/ret_window/ff_hot
-	$(PYTHON) tools/sweeps.py ret_window build/ret_window/ss_cold build/ret_window/ff_hot > doc/ret_window.md
+	st=0; \
+	signoff sim $(CONFIG) ret_window --corner ss_cold --at tret=$(RET_OFFSETS) --out build/ret_window/ss_cold || st=1; \
+	signoff sim $(CONFIG) ret_window --corner ff_hot --at tret=$(RET_OFFSETS) --out build/ret_window/ff_hot || st=1; \
+	$(PYTHON) tools/sweeps.py ret_window build/ret_window/ss_cold build/ret_window/ff_hot > doc/ret_window.md || st=1; \
+	exit $$st
 
 # an awake idle memory for 20 us at the fast hot corner, clock running and stopped, recorded in doc/idle_hold.md
 idle_hold: rtl layout
-	signoff sim $(CONFIG) idle_hold --corner ff_hot --at clock=0,1 --at vdd=0.8 --out build/idle_hold
-	$(PYTHON) tools/sweeps.py idle_hold build/idle_hold > doc/idle_hold.md
+	st=0; \
+	signoff sim $(CONFIG) idle_hold --corner ff_hot --at clock=0,1 --at vdd=0.8 --out build/idle_hold || st=1; \
+	$(PYTHON) tools/sweeps.py idle_hold build/idle_hold > doc/idle_hold.md || st=1; \
+	exit $$st
 
 # each block's shortest bench at the crossings of process, temperature and supply, and of wire
 # capacitance against the transistors (sweeps/crossings.toml), recorded in doc/crossings.md
@@ -75,14 +80,16 @@ CROSS_BENCHES := write_margin read_access pwrctl
 CROSS_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 crossings: rtl seq layout
 	rm -rf build/crossings
+	st=0; \
 	signoff sim $(CONFIG) hold_snm --corner $(CROSS_CORNERS) --samples 0 --at vret=0.6 \
-	  --at temp=-20,85 --at vdd=0.8,1.2 --out build/crossings/hold
+	  --at temp=-20,85 --at vdd=0.8,1.2 --out build/crossings/hold || st=1; \
 	signoff sim $(CONFIG) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 \
-	  --at temp=-20,85 --at vdd=0.8,1.2 --out build/crossings/process
+	  --at temp=-20,85 --at vdd=0.8,1.2 --out build/crossings/process || st=1; \
 	signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --samples 0 \
-	  --corner ss_wire_light,ff_wire_heavy,sf_wire_light,fs_wire_heavy --out build/crossings/wire
+	  --corner ss_wire_light,ff_wire_heavy,sf_wire_light,fs_wire_heavy --out build/crossings/wire || st=1; \
 	$(PYTHON) tools/sweeps.py crossings build/crossings/hold build/crossings/process build/crossings/wire \
-	  > doc/crossings.md
+	  > doc/crossings.md || st=1; \
+	exit $$st
 
 clean:
 	rm -rf build

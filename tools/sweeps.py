@@ -57,6 +57,16 @@ def settings(name):
     return corner, parts
 
 
+def deck_vdd(run):
+    """The supply a run was made at when its folder's name does not give it: the deck's .param vdd."""
+    deck = Path(run) / "run.sp"
+    if deck.is_file():
+        match = re.search(r"^\.param vdd=([0-9.]+)\s*$", deck.read_text(errors="replace"), re.M)
+        if match:
+            return float(match.group(1))
+    return ""
+
+
 def table(header, rows, bad):
     """Print the Markdown table and the count line; the exit status is 1 when any run failed."""
     print("| " + " | ".join(header) + " |")
@@ -74,7 +84,7 @@ def ret_window(dirs):
         for name, values in runs(sim_dir, "ret_window"):
             corner, at = settings(name)
             tret = at.get("tret")
-            vdd = at.get("vdd", "")
+            vdd = at.get("vdd") or deck_vdd(Path(sim_dir) / "spec" / "ret_window" / name)
             keys = ("kept_bits", "row_new_bits", "row_old_bits", "next_new_bits", "next_old_bits")
             if values is None or any(k not in values for k in keys) or tret is None:
                 rows.append((corner, vdd, tret, "-", "-", "-", "no value"))

@@ -56,7 +56,7 @@ retention and wake benches run its gate netlist in the kit's standard cells, syn
 | pwrctl | cells/pwrctl.spice | always-on retention controller: ISO after RET, the VDDP switch and its decoupling |
 | column | cells/column.spice, layout/column.py | the drawn core: 16 cells, one header, the write driver and the read periphery |
 | array, core, blarik | cells/array.spice, core.spice, blarik.spice | wiring, the clock gate, the sequencer's buffers and the output isolation |
-| seq | rtl/seq.sv | the cycle: precharge while the clock is high, wordline and sense while it is low, write wins |
+| seq | rtl/seq.sv | the cycle: registers at the rising edge (write wins); wordline, sense or write drivers while the clock is low; precharge at all other times |
 
 doc/cells.md describes each cell, doc/design_review.rst keeps the review's findings with the run that covers
 each, and doc/design-notes.md the failures met on the way.

@@ -70,7 +70,7 @@ while the cells regenerate. L is minimum for speed, since the header is off only
 | port | direction | function |
 |---|---|---|
 | D | in | data bit of the column |
-| WEN | in, active high | drive D onto the bitlines |
+| WEN | in, active high | drive D onto the bitlines: the clock-low phase of a write, rising about 0.8 ns late, with CLR |
 | CLR | in, active high | pull both bitlines low (collapse phase of a write) |
 | ISO | in, active high | both bitlines hi-Z, from the retention controller |
 | WBL, WBLB | out | write bitlines |
@@ -104,7 +104,7 @@ Note that ISO overrides CLR as well as WEN.
 | port | direction | function |
 |---|---|---|
 | RBL | in/out | read bitline, precharged and sensed here |
-| PRE_N | in, active low | precharge while the clock is high |
+| PRE_N | in, active low | precharge: low except in the clock-low phase of a read |
 | LEN | in, active high | latch transparent |
 | RET | in, active high | retention, turns the precharge off, forces the keeper on and holds the latch |
 | Q | out | the stored bit |

@@ -254,17 +254,84 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   converges in 21 s and reads 4.73 ns (hand-run copy of its deck). The whole-circuit decks got noopiter too.
 
 ## RET across a write cycle (2026-12-24)
-- `make ret_window` at ss_cold (the commands of the target, run with -j 3): RET rising 0.5 ns or more before
-  the clock edge that would register the write lets no access through; from the edge on, the write is taken
-  whole, the next write offered is never taken, and every other row keeps its word, at every position to the
-  next edge (doc/ret_window.md). At RET 11 ns after the edge ngspice stopped at 175 ns ("timestep too small",
-  cause unrecorded), as ISO rose 14 ns after RET: that position gives no value (open).
+- `make ret_window` (its two `signoff sim` commands, -j 5 and -j 3): RET at 27 offsets from 2 ns before the
+  edge that registers a write to the next edge, at ss_cold (0.8 V, -20 C) and ff_hot (1.2 V, 85 C), on the
+  extracted column (doc/ret_window.md). Wherever the run finished, the other 14 rows kept all 224 bits, no row
+  was left mixed, the write was taken whole from 0.5 ns after its edge on and not at all when RET led it, and
+  the next write was never taken before its own edge. With RET at an edge itself, the edge is taken whole or
+  not at all: at ss_cold RET at the write's edge dropped that write, at ff_hot RET at the next edge (+20 ns)
+  let the next write through whole.
+- Four of the 54 positions stopped with "timestep too small" and give no value: ss_cold +10.5 and +19.5 ns,
+  ff_hot 0 and +18.5 ns (next note).
 
 ## Restore lead under 1 ns at -20 C, 1.2 V (2026-12-24, open)
-- Failed: the crossings (`make crossings`, write_margin at every process, -20 C, 1.2 V): restore_lead_ns 0.78
-  (ff) to 1.00 ns (ss) against the 1 ns ordering, while the write still flips with 452 to 584 mV of margin.
-  The locked corners run 1.2 V only at 85 C, where the lead is 1.17 ns or more.
+- Failed: `make crossings` (write_margin at every process, -20 C, 1.2 V, 2026-12-24): restore_lead_ns 0.766
+  (ff), 0.880 (fs), 0.881 (sf) and 0.875 ns (tt) against the 1 ns ordering, while the write still flips with
+  505 to 558 mV of margin. The locked corners run 1.2 V only at 85 C, where the lead is longer. The case is
+  kept as the row restore_lead_cold_high_supply.
 - Cause: the write assist's restore stage charges an NMOS gate whose threshold rises in the cold, so tw - tf
   shrinks most at high supply and low temperature.
 - Not mended yet: a longer stage moves tw at ss -20 C, 0.8 V, where the written WWL must still be low 1 ns before
-  the next word (wwl_data_gap_ns, 1.8 ns in the first sign-off run).
+  the next word (wwl_data_gap_ns, 1.8 ns in the first sign-off run). Listed in signoff/pending.
+
+## Access energy 3.20 pJ against 2 pJ (2026-12-24)
+- Failed: e_wr_rd_pj = 3.20 pJ at tt once the charge of the sequencer's output buffers on the core's control
+  lines was counted and the column was extracted (`signoff sim signoff/blarik.toml energy --corner tt`).
+- Cause, from a copy of the deck with each block on its own ideal source: the column's periphery took
+  2.06 pC a write and read (write driver 77 fC, read periphery 51 fC a column), the assist 0.23 pC, the
+  decoder 0.16 pC and the control buffers 0.18 pC. In a write the drivers charged one bitline of each column in
+  the clock-high phase only for CLR to discharge it, and PRE_N and its 16 precharge gates switched every cycle.
+- Fix, each step a run of the same command: the periphery drawn in rows, which about halved the extracted wire
+  (WBL 11.9 fF, RBL 12.3 fF): 2.25 pJ; pre_n switching only for a read and wen only in the write's clock-low
+  phase (rtl/seq.sv): 1.83 pJ; WEN rising one delay gate late, with CLR (next note): 1.79 pJ.
+
+## VDDP drop 5.3% at ff_hot and 5.9% at fs_hot (2026-12-24)
+- Failed: with wen in the clock-low phase, `signoff sim signoff/blarik.toml pwrctl --corner
+  tt,ss_cold,ff_hot,sf_cold,fs_hot`: vddp_drop_pct 5.30 (ff_hot) and 5.86 (fs_hot) against 5%.
+- Cause: the drivers turned on with WWLEN, about 0.8 ns before the assist's CLR, so the switch carried the
+  drivers' charge of 16 bitlines and the assist's pulse in the same nanosecond.
+- Fix: WEN rises through the kit's delay gate and an AND2 (about 0.8 ns, as long as WWLEN takes to make CLR)
+  and falls at once (cells/blarik.spice, and the benches that model the sequencer's outputs). Same run:
+  4.94% at ff_hot, the worst of the five corners.
+
+## The wake edge took the parked write in the co-simulation (2026-12-24)
+- Failed: march_aid `wake_bits` 0 of 16 after the sequencer's timing change, and march_cb at ff_hot stopped
+  with "timestep too small" (`signoff sim signoff/blarik.toml march_aid --corner tt`, march_cb at ff_hot).
+- Cause: the adc bridges give x while an input is between their thresholds, and Verilog takes 0 -> x and
+  x -> 1 as two rising edges, so every flop clocked twice at each clock edge: the wake edge, which takes no
+  access, was followed at once by a second edge that took the parked write, and the doubled events stepped
+  the analog solver into very short steps.
+- Fix: rtl/seq_cosim.sv keeps each input's last known level, as a Schmitt input does. A hand rerun of the
+  sign-off's march_cb deck at ff_hot, 0.8 V then read 512 of 512 bits and 16 of 16 after the wake.
+
+## Wake deck stopped at tt (2026-12-24)
+- Failed: `signoff sim signoff/blarik.toml wake --corner tt` stopped with "timestep too small" at 29.0 ns (and
+  at 43.6 ns in the second case) with the trapezoidal rule, damped or not, and with gear at its default
+  tolerance; rshunt, gmin, itl4, bypass off, abstol and vntol moved nothing.
+- Cause: not found; the stops fall while the gate netlist powers up from 0 V with VDDP.
+- Fix: gear at reltol 1e-4 (a tighter tolerance): 64 of 64 bits, highest wordline 42.9 mV, t_wake 55.9 ns and
+  45.9 ns, about 8 min (same command).
+
+## Trapezoidal rule damped in the march decks (2026-12-24)
+- The marches at ss_cold and sf_cold, 0.8 V ran through with xmu = 0.45 (512 bits and 16 after the wake); the
+  energy deck at tt, on the circuit of that day, gave 2.243 pJ with it and 2.2505 pJ with the plain rule
+  (0.3% apart); no other printed figure was compared between the two.
+
+## "Timestep too small" at fast edges inside the write assist (2026-12-24, open)
+- Failed: march_cb at ff_hot, 1.2 V stopped at 202.9 ns ("timestep too small ... cause unrecorded"), 2.9 ns
+  into the clock-low phase of a write, as the write assist's done latch flips (twb falling, done rising, VDDP
+  recovering from its drop). The same stop, each time with no node named or a quiet node of a kit cell named,
+  ended 4 of the 54 ret_window runs, the wake deck at ss_cold (23.1 ns) and march_cb at fs_hot, 0.8 V with the
+  plain trapezoidal rule (186.5 ns).
+- Attempts, each on a copy of the sign-off's ff_hot, 1.2 V run folder run from 185 to 203.5 ns by hand: still
+  stopped at 202.9 ns without bypass, with the sparse solver in place of KLU, with itl4 = 100, with
+  gmin = 1e-10 and with trtol = 1; stopped earlier (182.9 ns) with gear at its default tolerance; ran through
+  with the plain trapezoidal rule, with a largest step of 0.2 ns, with backward Euler (four times slower, and
+  ngspice crashed on exit), with VDDP tied to VDD and with linear capacitors for the assist's MOS capacitors.
+  The whole march with a 0.2 ns largest step then stopped at 1583 ns at ff_hot and at fs_hot, 1.2 V, in the
+  same phase of a later write; the wake deck with it ran through at ss_cold (`signoff sim signoff/blarik.toml
+  wake --corner ss_cold` on a copy with that step) but took about three times as long.
+- Cause: not found. Each change of options or circuit moves the stop to another write instead of removing
+  it, and Newton fails at every step down to 1e-21 s, which points at the device evaluation rather than at
+  the time step.
+- Status: the runs that stop give no value, and their rows stand in signoff/pending.

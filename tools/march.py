@@ -31,10 +31,10 @@ SEQ = {
 SEQ["gates_wake"] = SEQ["gates"]
 
 # solver settings: plain Newton from zero sends the PSP models to NaN on some draws, so the operating point
-# starts with gmin stepping; the trapezoidal rule runs slightly damped (xmu 0.45 against its 0.5), which
-# stops the step-to-step ringing; the gate netlist powering up from 0 V needs gear, and at reltol 1e-3 it
-# stopped with "timestep too small" at tt (reltol 1e-4 ran through)
-OPTIONS = {"rtl": ".options klu bypass=1 noopiter xmu=0.45", "gates": ".options klu bypass=1 noopiter xmu=0.45",
+# starts with gmin stepping; the plain trapezoidal rule (the damped one, xmu 0.45, stopped at four corners of
+# the checkerboard); the gate netlist powering up from 0 V needs gear, and at reltol 1e-3 it stopped with
+# "timestep too small" at tt (reltol 1e-4 ran through)
+OPTIONS = {"rtl": ".options klu bypass=1 noopiter", "gates": ".options klu bypass=1 noopiter",
            "gates_wake": ".options klu bypass=1 method=gear reltol=1e-4"}
 
 
@@ -462,7 +462,8 @@ class Wake(March):
         w("optran 0 0 0 100p 20n 0")
         w("let twk1 = -1")
         w("let twk2 = -1")
-        w(f"tran 0.1n {tend:.3f}n 0 1n")
+        w("* no step over 0.2 ns: with 1 ns the powering-up gates stopped the run at ss_cold (timestep too small)")
+        w(f"tran 0.1n {tend:.3f}n 0 0.2n")
         guard_after(w, tend)
         w("let vh = @vsupref[dc] / 2")
         first = self.edge(self.reads[0][0])

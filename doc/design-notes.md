@@ -312,10 +312,16 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
 - Fix: gear at reltol 1e-4 (a tighter tolerance): 64 of 64 bits, highest wordline 42.9 mV, t_wake 55.9 ns and
   45.9 ns, about 8 min (same command).
 
-## Trapezoidal rule damped in the march decks (2026-12-24)
-- The marches at ss_cold and sf_cold, 0.8 V ran through with xmu = 0.45 (512 bits and 16 after the wake); the
-  energy deck at tt, on the circuit of that day, gave 2.243 pJ with it and 2.2505 pJ with the plain rule
-  (0.3% apart); no other printed figure was compared between the two.
+## Trapezoidal rule damped in the march decks, then dropped (2026-12-24)
+- Tried: xmu = 0.45 in every whole-circuit deck. The marches at ss_cold and sf_cold, 0.8 V ran through with
+  it, and the energy deck at tt gave 2.243 pJ with it against 2.2505 pJ with the plain rule (0.3% apart).
+- Failed: with the corrected co-simulation the checkerboard then stopped with "timestep too small" at tt
+  (186.0 ns), fs_hot 0.8 V (306.5 ns), fs_hot 1.2 V (423.3 ns) and ff_hot 1.2 V (202.9 ns)
+  (`signoff sim signoff/blarik.toml march_cb --corner CORNER --at vdd=V`, 2026-12-24), where hand runs of the
+  plain rule passed the tt and ff_hot points (next note).
+- Now: the march, retention, ret_window and idle_hold decks run the plain rule; the energy deck keeps
+  xmu = 0.45, with which its figure was made. The RET-window and idle-hold records were made with the damped
+  rule.
 
 ## "Timestep too small" at fast edges inside the write assist (2026-12-24, open)
 - Failed: march_cb at ff_hot, 1.2 V stopped at 202.9 ns ("timestep too small ... cause unrecorded"), 2.9 ns
@@ -334,4 +340,9 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
 - Cause: not found. Each change of options or circuit moves the stop to another write instead of removing
   it, and Newton fails at every step down to 1e-21 s, which points at the device evaluation rather than at
   the time step.
+- Hand runs from 0 to the stop of the tt run (186.0 ns): the damped rule stopped there again; the plain rule
+  and cshunt = 1e-17 ran through; at ff_hot, 1.2 V cshunt = 1e-17 stopped earlier (162.9 ns).
+- The wake deck now takes no step over 0.2 ns: with it the deck ran through at all five corners (64 of 64 bits
+  each, `signoff sim signoff/blarik.toml wake --corner CORNER` on a copy with that step, 2026-12-24), where
+  1 ns stopped at ss_cold; it takes about three times as long.
 - Status: the runs that stop give no value, and their rows stand in signoff/pending.

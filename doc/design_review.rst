@@ -17,74 +17,85 @@ Review of the plan
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 7 30 27
+   :widths: 6 24 7 24 20 19
 
    * - id
      - failing case
      - severity
      - fix
-     - covered by, status
+     - covered by
+     - status
    * - DR-1
      - back-to-back writes: the next word reaches the write bitlines while the last write wordline is high
      - high
      - the write is self-timed in the write assist: WP ends after tw, before the next rising edge
      - march_cb ``wwl_data_gap_ns`` (rows wwl_data_gap, wwl_data_gap_high_supply) with the checkerboard
+     - fixed; met where march_cb runs through; open at fs_hot 0.8 V and at 1.2 V, where march_cb stops (signoff/pending)
    * - DR-2
      - a one-bit write misses the float window: the supply collapse depends on the data
      - high
      - CLR holds both write bitlines low while the row floats, so all 16 cells collapse VDDC
      - write_margin bisects one-flip (both polarities) and all-flip writes, worst of 50 samples (row
        write_margin)
+     - fixed; met at every corner
    * - DR-3
      - the float pulse rested high: VDDC of the addressed row floats in idle
      - high
      - CLR, FLT and WP are active high and rest low
      - write_margin ``flt_rest_mv`` and ``restore_lead_ns`` (rows flt_rest, restore_lead); ``make idle_hold``
        (doc/idle_hold.md)
+     - fixed; flt_rest and restore_lead met at 0.8 V; restore_lead_cold_high_supply open (signoff/pending)
    * - DR-4
      - the read path returned the complement of the stored bit
      - high
      - the read stack is gated by Q, the sense and latch do not invert
      - read_access and every march's ``bits_correct``
+     - fixed; met at every corner
    * - DR-5
      - a running clock in retention, and a sequencer outside the measured supply
      - high
      - the clock gate stops the clock at RET; the sequencer, in the kit's cells, sits on VDDP
      - retention bench with the clock stopped and running (rows retention_current_typ, retention_current_max)
+     - fixed; met at every corner
    * - DR-6
      - RET during a write's float leaves the row neither old nor new
      - high
      - a started pulse completes; the assist and the write drivers are blocked by ISO, not RET (R3-2)
      - ``make ret_window`` (doc/ret_window.md)
+     - fixed; 50 of 54 positions held, 4 gave no value (timestep stops, doc/ret_window.md)
    * - DR-7
      - CI time of the whole-circuit runs
      - low
      - only measured nodes saved, every edge set, retention from a settled state; see the run-time notes in
        doc/design-notes.md
      - ``.ci/run`` prints each bench's core-minutes; over budget, listed in signoff/pending (march_time)
+     - open while the sign-off is over 180 core-minutes; figure in README
    * - DR-8
      - CI time of the write-margin mismatch runs
      - low
      - bisection by ``alter`` between transient runs, one judged cell a sample
      - write_margin run time in ``.ci/run``; listed in signoff/pending (write_margin_time) while over 10 s
+     - open: 13 to 15 s a sample (signoff/pending write_margin_time)
    * - DR-9
      - the model's read access misses 15% at the cold corners
      - medium
      - the model predicts the cells it is compared with
      - model_read_access, with the model (signoff/pending: model)
+     - open: the model is not built (signoff/pending model)
 
 Review against the specification
 --------------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 7 30 27
+   :widths: 6 24 7 24 20 19
 
    * - id
      - failing case
      - severity
      - fix
-     - covered by, status
+     - covered by
+     - status
    * - R2-1
      - RET released while CLK is high: the sequencer sees an extra edge and a parked write overwrites row 0
      - high
@@ -92,6 +103,7 @@ Review against the specification
        takes no access
      - march_cb ``wake_bits`` (row wake_clock_high), march_aid ``wake_bits`` (row wake_clock_low), wake
        bench (row wake_from_off)
+     - fixed; wake_clock_low and wake_from_off met; wake_clock_high open at fs_hot 0.8 V (march_cb stops)
    * - R2-2
      - retention entered during a read leaves the read bitlines floating with the periphery powered
      - medium
@@ -100,24 +112,27 @@ Review against the specification
        retention_from_read_rbl, which measured RBL held at 0.6 V, no longer applies and was replaced by
        retention_lines_low
      - retention bench ``wl_ret_mv``; the wake bench reads back after the periphery powers up from 0 V
+     - fixed; retention_lines_low met
    * - R2-3
      - nothing makes LEN close before the precharge starts
      - medium
      - interlock in the read periphery: the local precharge gate is OR(PRE_N, LEN, RET)
      - read_access ``len_lead_ns`` with PRE_N 300 ps before LEN (row len_lead)
+     - fixed; len_lead met at every corner
 
 Review of the first circuit
 ---------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 7 30 27
+   :widths: 6 24 7 24 20 19
 
    * - id
      - failing case
      - severity
      - fix
-     - covered by, status
+     - covered by
+     - status
    * - R3-1
      - retention current at ff 85 C: 1043 nA against 1 uA, with the sequencer not counted
      - high
@@ -125,34 +140,41 @@ Review of the first circuit
        clamps, isolation
      - retention bench, the sequencer as the kit's cells on VDDP (rows retention_current_typ,
        retention_current_max)
+     - fixed; retention_current_max met (475 nA at ff_hot)
    * - R3-2
      - RET during a write pulse: the drivers went hi-Z at RET while the pulse ran on
      - high
      - the write drivers and the assist are blocked by ISO, which rises after the longest write
      - ``make ret_window``
+     - fixed (doc/ret_window.md)
    * - R3-3
      - a write registered just before RET was dropped
      - high
      - RET stops the gated clock at once, so the registered write runs its clock-low half and completes
      - ``make ret_window``
+     - fixed (doc/ret_window.md)
    * - R3-4
      - the retention budget left out the always-on logic
      - medium
      - budget of 500 nA at ff 85 C and 10 nA at tt with the controller, clamps' driver, isolation and clock
        gate counted
      - retention bench
+     - fixed; both retention rows met
    * - R3-5
      - no run woke the switched domain from 0 V
      - high
      - wake bench: two memories from 0 V, clock high and low, the assist's pulse latch leaning set
      - rows wake_from_off and wake_lines_low at every corner
+     - fixed; wake rows met at every corner
    * - R3-6
      - the retention bench charged the IP with its own output loads
      - low
      - the bench's drivers and loads on supplies of their own (VIO, VLD)
      - benches/retention.sp, read at review
+     - fixed
    * - R3-7
      - a stopped march printed a figure (384 bits) from samples past its end
      - medium
      - the end time is taken before ``linearize`` and kept; the stop at fs_hot is mended at its cause
      - tests/test_march_guard.py (a deck stopped on purpose prints no figure); march_cb at fs_hot, 0.8 V
+     - fixed; the stop at fs_hot 0.8 V is open (signoff/pending checkerboard)

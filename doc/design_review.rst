@@ -30,7 +30,7 @@ Review of the plan
      - high
      - the write is self-timed in the write assist: WP ends after tw, before the next rising edge
      - march_cb ``wwl_data_gap_ns`` (rows wwl_data_gap, wwl_data_gap_high_supply) with the checkerboard
-     - fixed; met where march_cb runs through; open at fs_hot 0.8 V and at 1.2 V, where march_cb stops (signoff/pending)
+     - fixed; met at 1.2 V and at four corners at 0.8 V; open at fs_hot 0.8 V, where march_cb stops (signoff/pending)
    * - DR-2
      - a one-bit write misses the float window: the supply collapse depends on the data
      - high
@@ -68,8 +68,8 @@ Review of the plan
      - low
      - only measured nodes saved, every edge set, retention from a settled state; see the run-time notes in
        doc/design-notes.md
-     - ``.ci/run`` prints each bench's core-minutes; over budget, listed in signoff/pending (march_time)
-     - open while the sign-off is over 180 core-minutes; figure in README
+     - ``.ci/run`` prints each bench's core-minutes; over budget, listed in signoff/pending (signoff_time)
+     - open: 499 core-minutes in the CI run of 2026-12-24 against 180 (signoff/pending signoff_time)
    * - DR-8
      - CI time of the write-margin mismatch runs
      - low

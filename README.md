@@ -63,7 +63,50 @@ each, and doc/design-notes.md the failures met on the way.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/blarik.toml` and `signoff run signoff/column.toml` in CI
+on a clean clone (2026-12-24). Every row is judged at the five corners of the locked limits (tt, ss_cold,
+ff_hot, sf_cold, fs_hot) unless it says otherwise, and the worst corner is given. "Extracted" means that the
+drawn column is simulated from its extracted netlist (wiring capacitance) and the other cells from their
+schematics.
+
+| row | limit | worst | at | netlist | status |
+|---|---|---|---|---|---|
+| checkerboard, whole circuit, 0.8 V, 0.5 us hold at 0.6 V | 512 of 512 bits | 512 at four corners | fs_hot stops at 186.5 ns | extracted | open (signoff/pending) |
+| the same march at 1.2 V | 512 of 512 bits | 512 | ff_hot, fs_hot | extracted | met |
+| address-in-data | 256 of 256 bits | 256 | tt | extracted | met |
+| read wordline to Q, 0.8 V | at most 8 ns | 3.91 ns | ss_cold | extracted | met |
+| the same, 20 mismatch samples | at most 8 ns | 4.56 ns | ss_cold | extracted | met |
+| read wordline to Q, column alone (signoff/column.toml) | at most 8 ns | 3.77 ns | ss_cold | extracted | met |
+| hold SNM at 0.6 V, worst of 50 samples | at least 60 mV | 188.1 mV | sf_cold | schematic | met |
+| write margin at 0.8 V, worst of 50 samples | at least 100 mV | 147.7 mV | ss_cold | schematic | met |
+| retention current, 0.6 V, 27 C | at most 40 nA | 5.79 nA | tt | extracted | met |
+| retention current, 0.6 V, every corner | at most 1 uA | 477 nA | ff_hot | extracted | met |
+| write plus read energy, 0.8 V | at most 2 pJ | 1.79 pJ | tt | extracted | met |
+| hold SNM at 0.45 V (stretch) | positive | 181.3 mV | tt | schematic | met |
+| unselected wordline glitch, 1.2 V | at most 120 mV | 35.7 mV | ff_hot | extracted | met |
+| WWL low to next data, 1.2 V | at least 1 ns | 6.72 ns | fs_hot | extracted | met |
+| LEN before precharge | at least 0 ns | 1.35 ns | ff_hot | extracted | met |
+| VDDC restored before WWL falls | at least 1 ns | 1.71 ns | sf_cold | schematic | met |
+| the same at -20 C, 1.2 V | at least 1 ns | 0.77 ns | ff, -20 C | schematic | open (signoff/pending) |
+| HFLT and WWL at rest between writes | at most 80 mV | 1.2 mV | tt | schematic | met |
+| wake with CLK low, parked write not taken | 16 of 16 bits | 16 | tt | extracted | met |
+| lines low in retention | at most 60 mV | 0.014 mV | ff_hot | extracted | met |
+| VDDP drop during a row write | at most 5 % | 4.94 % | ff_hot | schematic | met |
+| switch off-current at 0.6 V | at most 60 nA | 35.5 nA | ff_hot | schematic | met |
+| switch opens after ISO | at least 0 ns | 0.96 ns | ff_hot | schematic | met |
+| ISO falls with VDDP above 90 % | at least 90 % | 99.8 % | ff_hot | schematic | met |
+| wake from 0 V, both clock phases | 64 of 64 bits | 64 | every corner | extracted | met |
+| lines during wake | at most 80 mV | 72.2 mV | sf_cold | extracted | met |
+| DRC, LVS and the layout fault of the column | clean, match, caught | | | drawn | met |
+| the write-path fault (write_wp_tap) | caught | caught | | | met |
+
+The wordline glitch, WWL-to-data gap and wake-with-CLK-high rows at 0.8 V come from the same checkerboard runs:
+they are met at four corners and open at fs_hot, where the run stops. The rows of the model, the sequencer's
+testbench and its flow are not built yet and stand in signoff/pending with every other open item.
+
+The CI run took 68 min of wall time on 8 cores and 499 simulation core-minutes (the sum of the run folders'
+times, printed by tools/runtime.py), above the 180 core-minutes that a two-core machine needs; that figure is
+also in signoff/pending.
 
 ## Use
 

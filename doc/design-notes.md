@@ -115,7 +115,9 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   still print every figure (`signoff sim signoff/blarik.toml march_aid --corner tt`, and retention, 2026-12-23).
 - Still open: the clock pin's convergence at fs_hot (method=gear, which the kit's notes name for this, or the
   clock source's edge) is to be tried there.
-- Status: signoff/pending (blarik:spec:checkerboard, wl_glitch, wwl_data_gap, wake_clock_high).
+- Status: the clock pin's stop is gone; the fs_hot, 0.8 V run now stops at 186.5 ns inside a write (see "Timestep
+  too small" below), so the four rows there stay in signoff/pending. The CI sign-off of 2026-12-24 gave 512 bits
+  at the other four corners at 0.8 V and at ff_hot and fs_hot at 1.2 V.
 
 ## Retention current 1043 nA at ff_hot against 1 uA (2026-12-23, open)
 - Failed: `signoff sim signoff/blarik.toml retention --corner ff_hot,fs_hot`: i_ret_na = 1043.4 at ff_hot
@@ -126,7 +128,8 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   which the bench wrongly counts.
 - Fix planned: move the bench's output loads off VDD; stacked or long-L PMOS drivers for the sequencer's
   outputs, which idle in retention.
-- Status: signoff/pending (blarik:spec:retention_current_max).
+- Status: met with the two supply domains: 477.4 nA at ff_hot, 5.79 nA at tt (CI sign-off run, clean clone,
+  2026-12-24).
 
 ## Retention bench not settled at sf_cold (2026-12-23, open)
 - Failed: in the CI sign-off run of 2026-12-23 the retention bench at sf_cold printed no i_ret_na: the supply
@@ -136,7 +139,7 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   of VDD, so it printed nothing, as a failed measure should.
 - Fix planned: settle long enough at the cold corners (or start the retention windows from a .ic state at
   0.6 V, as the plan's retention bench does) before the current is averaged.
-- Status: signoff/pending (blarik:spec:retention_current_max).
+- Status: settled: 2.03 nA at sf_cold and 0.72 nA at ss_cold (CI sign-off run, clean clone, 2026-12-24).
 
 ## Gate-level sequencer stops the whole-circuit transient (2026-12-24)
 - Failed: march_aid with the sequencer as the kit's cells (tools/seq_netlist.py) stopped with "timestep too
@@ -346,3 +349,14 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   each, `signoff sim signoff/blarik.toml wake --corner CORNER` on a copy with that step, 2026-12-24), where
   1 ns stopped at ss_cold; it takes about three times as long.
 - Status: the runs that stop give no value, and their rows stand in signoff/pending.
+
+## Sign-off time 499 core-minutes against 180 (2026-12-24, open)
+- Failed: the CI run on a clean clone (8 cores, 2026-12-24) took 68 min of wall time and 499 simulation
+  core-minutes: march_cb 228 (seven runs of about 32 min each), write_margin 167 (265 runs, about 38 s each),
+  wake 58, march_aid 17, the rest under 10 each. Other jobs shared the machine during that run, so the single
+  runs were slower than alone (write_margin took 13 to 15 s a sample alone).
+- Cause: a march is about 2 us of the whole memory (about 4000 devices and the co-simulated sequencer) at a
+  1 ns largest step, and every clock edge forces short steps through every block at once.
+- Attempts so far: the largest step and KLU (ten times faster, above), three on write_margin (above), the wake
+  deck's largest step. The 180 core-minutes need the march at a third of its time.
+- Status: signoff/pending (signoff_time).

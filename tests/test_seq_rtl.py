@@ -1,9 +1,4 @@
-"""The sequencer's RTL: it synthesises with Yosys to flip-flops and gates, with no latch.
-
-This is the portable-form check the whole-circuit decks rely on; the sequencer's self-checking bench
-against the model (cocotb under Icarus) and its flow are separate parts, listed in signoff/pending
-until they are built.
-"""
+"""Sequencer synthesis check"""
 import re
 import shutil
 import subprocess

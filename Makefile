@@ -7,7 +7,7 @@ VDD     ?= 0.8
 # ret_window: RET offsets in ns from the rising edge that registers the write, 0.5 ns steps near each edge
 RET_OFFSETS := -2,-1.5,-1,-0.5,0,0.5,1,1.5,2,4,6,8,8.5,9,9.5,10,10.5,11,11.5,12,14,16,18,18.5,19,19.5,20
 
-.PHONY: all rtl seq benches check-benches march test signoff pending ret_window idle_hold crossings layout-rules clean
+.PHONY: all rtl seq benches check-benches march test signoff pending ret_window idle_hold crossings layout-rules retention-sweep datasheet clean
 
 all: rtl seq
 
@@ -17,10 +17,11 @@ build/rtl/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ rtl/seq_cosim.sv rtl/seq.sv
 
-# sequencer in the kit's standard cells, for every whole-circuit deck
+# sequencer in the kit's standard cells as the flow routed it, for the gate-level decks
 seq: build/seq/seq_gates.spice
-build/seq/seq_gates.spice: rtl/seq.sv tools/seq_netlist.py
-	$(PYTHON) tools/seq_netlist.py $@
+build/seq/seq_gates.spice: rtl/seq.sv flow/run.sh flow/config.mk flow/constraint.sdc tools/seq_netlist.py
+	sh flow/run.sh
+	$(PYTHON) tools/seq_netlist.py --routed build/flow/results/ihp-sg13g2/seq/base/6_final.v $@
 
 # whole-circuit decks, written by tools/march.py
 benches:
@@ -93,3 +94,24 @@ crossings: rtl seq layout
 
 clean:
 	rm -rf build
+
+# retention current against supply and temperature: the model fitted at tt, three transistor spot checks;
+# the record is written before the target fails
+SWEEP := build/retention_sweep
+retention-sweep: rtl seq layout
+	st=0; \
+	signoff sim $(CONFIG) model --corner tt --out $(SWEEP)/model || st=1; \
+	signoff sim $(CONFIG) retention --corner tt --at vret=0.45 --at temp=-20 --out $(SWEEP)/check_1 || st=1; \
+	signoff sim $(CONFIG) retention --corner tt --at vret=0.6 --at temp=85 --out $(SWEEP)/check_2 || st=1; \
+	signoff sim $(CONFIG) retention --corner tt --at vret=0.8 --at temp=27 --out $(SWEEP)/check_3 || st=1; \
+	$(PYTHON) tools/retention_sweep.py $(SWEEP)/model $(SWEEP)/check_1 $(SWEEP)/check_2 $(SWEEP)/check_3 > doc/retention_sweep.md || st=1; \
+	$(PYTHON) doc/plots/retention.py $(SWEEP)/model doc/plots/retention.png $(SWEEP)/check_1 $(SWEEP)/check_2 $(SWEEP)/check_3 || st=1; \
+	exit $$st
+
+# the datasheet's plots, from the run folders of `make signoff` and `make retention-sweep`
+datasheet: layout-png
+	$(PYTHON) doc/plots/butterfly.py doc/plots/butterfly.png
+	$(PYTHON) doc/plots/write.py doc/plots/write.png
+	$(PYTHON) doc/plots/read.py doc/plots/read.png
+	$(PYTHON) doc/plots/bit_failure.py doc/plots/bit_failure.png
+	$(PYTHON) doc/plots/retention.py $(SWEEP)/model doc/plots/retention.png $(SWEEP)/check_1 $(SWEEP)/check_2 $(SWEEP)/check_3

@@ -148,10 +148,14 @@ xl15 0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
 * both latches start with Q low
 .ic v(xa.xrd_qb)={vdd} v(qa)=0 v(xb.xrd_qb)={vdd} v(qb)=0
 
-.save v(vdd) v(rwl10) v(qa) v(qb) v(len) v(ret) v(xa.rbl) v(xa.xrd_pcg)
+.save v(vdd) v(rwle_s) v(rwl10) v(qa) v(qb) v(len) v(ret) v(xa.rbl) v(xa.xrd_pcg)
 
 .control
 tran 10p 40n 0 100p
+* waveforms of the 1-read for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata read_wave.txt v(rwl10) v(xa.rbl) v(qa)
 * half the supply, the 50% level of every timing measure
 let vsup = v(vdd)[0]
 let vhalf = 0.5*vsup
@@ -166,6 +170,13 @@ meas tran len_lead trig v(len) val=$&vhalf fall=1 td=15n targ v(xa.xrd_pcg) val=
 if t_wl_q > 0 and q0_max < 0.1*vsup
   let t_wl_q_ns = t_wl_q*1e9
   echo t_wl_q_ns = $&t_wl_q_ns
+end
+* the sequencer's read enable to Q: the IP's clock-to-Q less the clock gate and the sequencer
+let t_en_q = -1
+meas tran t_en_q trig v(rwle_s) val=$&vhalf rise=1 targ v(qa) val=$&vhalf rise=1
+if t_en_q > 0 and q0_max < 0.1*vsup
+  let t_en_q_ns = t_en_q*1e9
+  echo t_en_q_ns = $&t_en_q_ns
 end
 if len_lead > -1e3
   let len_lead_ns = len_lead*1e9

@@ -221,6 +221,10 @@ let fail = vector(4)*0 + 65
 * time a T2 at drop 0, with the input edges
 echo timing run: T2 at drop 0
 tran 0.2n 36n
+* waveforms of the timing write for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata write_wave.txt v(wwl) v(hflt) v(vddc) v(xc0.q) v(xc0.qb)
 meas tran t_wr1 when v(wwlen)=$&hv rise=1
 meas tran t_cl1 when v(clr)=$&hv rise=1
 meas tran t_cf1 when v(clr)=$&hv fall=1

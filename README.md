@@ -14,7 +14,7 @@ stay on VDD.
 Circuits are hand-written SPICE subcircuits (cells/), one block a file. The column is drawn by a klayout.db
 script (layout/column.py) and every whole-memory bench simulates its extracted netlist. The sequencer is
 synthesisable SystemVerilog (rtl/seq.sv). The marches run it under ngspice's d_cosim with Icarus; the
-retention and wake benches run its gate netlist in the kit's standard cells, synthesised by make.
+retention and wake benches run its gate netlist in the kit's standard cells, as the kit's OpenROAD flow routed it.
 
 ## Block diagram
 
@@ -97,12 +97,17 @@ schematics.
 | ISO falls with VDDP above 90 % | at least 90 % | 99.8 % | ff_hot | schematic | met |
 | wake from 0 V, both clock phases | 64 of 64 bits | 64 | every corner | extracted | met |
 | lines during wake | at most 80 mV | 72.2 mV | sf_cold | extracted | met |
+| model read access against transistors (2 samples) | at most 15 % | 5.69 % | ss_cold | model, extracted | met (signoff sim) |
+| bit-failure probability at 0.6 V (stretch) | at most 1e-6 | 4e-23 | ss_cold | model | met (signoff sim) |
+| sequencer testbench: failures, cycles | 0, at least 1000 | 0, 1200 | Icarus | RTL | met (signoff sim) |
+| sequencer flow: route violations, setup, hold, derate | 0, 0 ns, 0 ns, 5 % | 0, 4.83 ns, 0.12 ns, 5 % | slow, fast | routed | met (signoff sim) |
 | DRC, LVS and the layout fault of the column | clean, match, caught | | | drawn | met |
 | the write-path fault (write_wp_tap) | caught | caught | | | met |
 
 The wordline glitch, WWL-to-data gap and wake-with-CLK-high rows at 0.8 V come from the same checkerboard runs:
-they are met at four corners and open at fs_hot, where the run stops. The rows of the model, the sequencer's
-testbench and its flow are not built yet and stand in signoff/pending with every other open item.
+they are met at four corners and open at fs_hot, where the run stops. The rows marked "signoff sim" come from
+`signoff sim signoff/blarik.toml model|seq_bench|seq_flow` on 2026-12-24 (the model at all five corners), made
+after that CI run. doc/datasheet.md is the user guide, with the timing, retention and plots.
 
 The CI run took 68 min of wall time on 8 cores and 499 simulation core-minutes (the sum of the run folders'
 times, printed by tools/runtime.py), above the 180 core-minutes that a two-core machine needs; that figure is
@@ -115,8 +120,8 @@ The main job, the checkerboard march on the whole circuit at the typical corner 
 
     make march
 
-The tests (the margin extractor, the sequencer's netlist and synthesis, the march guard, the layout rules,
-the sweep reports, the run-time report):
+The tests (the margin extractor, the model, the sequencer's netlist and synthesis, the march guard, the layout
+rules, the sweep reports, the run-time report):
 
     make test
 
@@ -124,20 +129,22 @@ Both need the machine's `signoff` command, a tool this project needs: it runs th
 with fixed-seed mismatch and judges each figure against the locked limits (`make signoff`, which runs
 `signoff run signoff/blarik.toml`; `signoff run signoff/column.toml` judges the drawn column). Its last line is
 the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
-signoff/pending. They also need ngspice with d_cosim, Icarus Verilog, Yosys, KLayout, Magic, Netgen and the IHP
+signoff/pending. They also need ngspice with d_cosim, Icarus Verilog, Yosys, OpenROAD with its flow scripts ($FLOW_HOME), KLayout, Magic, Netgen and the IHP
 SG13G2 kit under $PDK_ROOT. CI (.ci/run) installs the rest and runs the tests, the layout and both sign-offs.
 
-Other targets: `make layout` (the column's GDS in build/), `make layout-rules`, `make seq` (the sequencer's gate
-netlist), `make rtl` (the sequencer compiled for d_cosim), `make benches` (the whole-circuit decks, written by
-tools/march.py), `make ret_window`, `make idle_hold` and `make crossings` (sweeps recorded in doc/), and
-`make pending`.
+Other targets: `make layout` (the column's GDS in build/), `make layout-rules`, `make seq` (the sequencer through
+the kit's OpenROAD flow, then its routed gate netlist), `make rtl` (the sequencer compiled for d_cosim), `make benches` (the whole-circuit decks, written by
+tools/march.py), `make ret_window`, `make idle_hold`, `make crossings` and `make retention-sweep` (sweeps recorded in doc/),
+`make datasheet` (the datasheet's plots from the sign-off's run folders) and `make pending`.
 
 ## Files
 
 - cells/: the subcircuits. layout/: the column's drawing script and its picture's. benches/: plain ngspice
   decks, one a bench (the whole-circuit ones are written by tools/march.py). rtl/: the sequencer and its
   d_cosim wrapper.
-- tools/: the margin extractor (snm.py), the deck writer, the sequencer's netlist writer, the layout-rule check,
+- model/: the Python model (blarik.py) and its command bench (bench.py). flow/: the sequencer's flow script and
+  its settings. tests/seq/: the sequencer's cocotb testbench and its reference model.
+- tools/: the margin extractor (snm.py), the retention sweep's record, the deck writer, the sequencer's netlist writer, the layout-rule check,
   the sweep reports and the run-time report. tests/: the project's tests, their inputs (tests/cases/) and the
   planted faults (tests/faults/).
 - signoff/: the two configurations, the locked limits' copy and the pending list. sweeps/: the crossings'

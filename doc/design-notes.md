@@ -360,3 +360,34 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
 - Attempts so far: the largest step and KLU (ten times faster, above), three on write_margin (above), the wake
   deck's largest step. The 180 core-minutes need the march at a third of its time.
 - Status: signoff/pending (signoff_time).
+
+## Routed sequencer: an open output and the hold repair (2026-12-24)
+- Failed: the first reader of the routed netlist (`tools/seq_netlist.py --routed` on the flow's 6_final.v)
+  stopped at clkload0, the clock tree's dummy-load inverter, whose output the flow leaves open; Yosys's
+  opt_clean would instead drop that cell and its load on the clock tree.
+- Fix: no cleaning pass; an open output gets a node of its own, with the pin's direction from the Liberty.
+  Tested in tests/test_seq_netlist.py on tests/cases/seq_routed.v.
+- Also seen: with inputs that may change at the clock edge (minimum input delay 0), the fast corner needs 42
+  dlygate4sd3_1 against the clock tree's latency, so the routed sequencer has 158 cells against the 54 of
+  the synthesised one (`signoff sim signoff/blarik.toml seq_flow --corner tt`, 2026-12-24). The gate-level
+  decks now take the routed netlist; the retention current at ff_hot moved from 477.4 nA to 478.6 nA
+  (`signoff sim signoff/blarik.toml retention --corner ff_hot`, 2026-12-24).
+
+## Model bench: forcing source, device currents and the sense output (2026-12-24)
+- Failed: the first column deck of the model bench started every transient from RBL = 0 V ("vf: dc value used
+  for op"), because the capacitance loop left the forcing source at its last level. Fix: set it back to vdd
+  after the loop.
+- Failed: the device currents on RBL missed the forcing source's current by 21.8 uA, because PSP gives ids as
+  a magnitude whichever way the current flows. Fix: the direction follows the device type (PMOS on RBL feed
+  it, stacks drain it); the deck checks the sum against the source.
+- Failed: with the keeper's switch gate tied low (a trial fault), the bench took VSS for the sense output.
+  Fix: the sense output is the gate of the NMOS that RBL drives.
+- Failed: the trip point was interpolated between two 10 mV steps. Fix: a second sweep at steps of vdd/1000;
+  V_M stayed at 422.0 and 421.9 mV on the two tt samples.
+- Failed: a first fault candidate (the keeper's long device at 0.2u) moved the model's error to only 3.4 % at
+  tt. The planted fault takes the minimum length, 0.13u, which gives 17.4 % and 52.5 % at sf_cold.
+- Shown by: `signoff sim signoff/blarik.toml model --corner CORNER` at the five corners, 2026-12-24:
+  read_access_err_pct 4.40 and 4.27 % at tt, 5.69 % worst at ss_cold, 56 to 68 s of CPU a run.
+- Also: the cell and periphery leakage fits of the form I0 exp(V/V_d) exp((T - T0)/T_s) miss by up to 22 %
+  (cells) and 49 % (periphery) over -20 to 85 C and 0.45 to 0.8 V; the periphery's dependence on supply
+  changes with temperature. doc/retention_sweep.md compares the fit with transistor runs.

@@ -1,7 +1,5 @@
 # Hold butterfly at 0.6 V, worst mismatch sample
 
-import sys
-from pathlib import Path
 
 import matplotlib
 
@@ -54,8 +52,4 @@ axes.set_aspect("equal")
 axes.grid(True, alpha=0.3)
 axes.legend(loc="upper right", fontsize=8)
 axes.set_title(f"Hold butterfly at 0.6 V, SNM {margin:.0f} mV", fontsize=10)
-figure.text(0.01, 0.01, runs.stamp(path), fontsize=5)
-figure.tight_layout(rect=(0, 0.03, 1, 1))
-out = Path(sys.argv[1] if len(sys.argv) > 1 else "doc/plots/butterfly.png")
-figure.savefig(out)
-print(f"wrote {out}")
+runs.save(figure, path, runs.output("doc/plots/butterfly.png"))

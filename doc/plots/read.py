@@ -1,7 +1,5 @@
 # One read of a stored 1 at ss, -20 C, 0.8 V
 
-import sys
-from pathlib import Path
 
 import matplotlib
 
@@ -25,8 +23,4 @@ axes.set_ylabel("V")
 axes.grid(True, alpha=0.3)
 axes.legend(loc="center right", fontsize=8)
 axes.set_title(f"Read of a 1 at 0.8 V, ss, -20 C, extracted column: RWL to Q {access:.2f} ns", fontsize=10)
-figure.text(0.01, 0.01, runs.stamp(path), fontsize=5)
-figure.tight_layout(rect=(0, 0.03, 1, 1))
-out = Path(sys.argv[1] if len(sys.argv) > 1 else "doc/plots/read.png")
-figure.savefig(out)
-print(f"wrote {out}")
+runs.save(figure, path, runs.output("doc/plots/read.png"))

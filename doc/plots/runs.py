@@ -92,3 +92,16 @@ def columns(path, names):
             fail(f"{path} has no column {name}")
         picked.append([row[header.index(name)] for row in rows])
     return picked
+
+
+def output(default):
+    """The PNG to write: the first argument, else the default."""
+    return Path(sys.argv[1] if len(sys.argv) > 1 else default)
+
+
+def save(figure, path, out):
+    """Stamp the figure with its run and write it."""
+    figure.text(0.01, 0.01, stamp(path), fontsize=5)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out)
+    print(f"wrote {out}")

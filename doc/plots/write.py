@@ -1,7 +1,5 @@
 # One write of the judged cell at tt, 0.8 V
 
-import sys
-from pathlib import Path
 
 import matplotlib
 
@@ -24,8 +22,4 @@ axes.set_ylabel("V")
 axes.grid(True, alpha=0.3)
 axes.legend(loc="center right", fontsize=8)
 axes.set_title("Write at 0.8 V, tt: collapse, data, restore", fontsize=10)
-figure.text(0.01, 0.01, runs.stamp(path), fontsize=5)
-figure.tight_layout(rect=(0, 0.03, 1, 1))
-out = Path(sys.argv[1] if len(sys.argv) > 1 else "doc/plots/write.png")
-figure.savefig(out)
-print(f"wrote {out}")
+runs.save(figure, path, runs.output("doc/plots/write.png"))

@@ -64,7 +64,9 @@ next read.
 | Q valid | by 2 ns after the rising edge that ends the read cycle | every whole-circuit march samples Q there |
 
 The static timing uses the kit's standard-cell libraries, which stop at 1.08 V, and it does not include the
-clock gate in front of the sequencer. Timing at 0.8 V comes from the transistor-level testbenches. The
+clock gate in front of the sequencer, whose delay adds to the hold time at the CLK pin. Timing at 0.8 V comes
+from the transistor-level testbenches, which hold the inputs until 5 ns before the next edge, so a shorter hold
+at the pins is shown only by the static timing. The
 sequencer's figures come from `signoff sim signoff/blarik.toml seq_flow --corner tt` and OpenSTA on its routed
 netlist (2026-12-24); the read figures from `signoff sim signoff/blarik.toml read_access --corner ss_cold`
 (2026-12-24) and the CI sign-off of 2026-12-24.

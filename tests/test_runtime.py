@@ -8,13 +8,13 @@ ROOT = Path(__file__).resolve().parent.parent
 TOOL = ROOT / "tools" / "runtime.py"
 
 
-def make_run(base, bench, folder, start, end):
+def make_run(base, bench, folder, start, end, log="run.log"):
     d = base / "spec" / bench / folder
     d.mkdir(parents=True)
-    (d / "run.log.cmd").write_text("ngspice -b run.sp\n")
-    (d / "run.log").write_text("done\n")
-    os.utime(d / "run.log.cmd", (start, start))
-    os.utime(d / "run.log", (end, end))
+    (d / f"{log}.cmd").write_text("ngspice -b run.sp\n")
+    (d / log).write_text("done\n")
+    os.utime(d / f"{log}.cmd", (start, start))
+    os.utime(d / log, (end, end))
     return d
 
 
@@ -64,6 +64,23 @@ def test_total_sums_every_run_by_bench(tmp_path):
     assert f"{tmp_path.name}:march_cb: 2 runs, 30.0 core-min" in r.stdout
     assert f"{tmp_path.name}:hold_snm: 1 runs, 0.5 core-min" in r.stdout
     assert "simulation core-minutes: 30.5" in r.stdout
+
+
+def test_total_counts_command_benches(tmp_path):
+    make_run(tmp_path, "march_cb", "tt_vdd_0.8", 0.0, 600.0)
+    make_run(tmp_path, "model", "tt_sample_1", 0.0, 60.0, log="command.log")
+    r = run("--total", tmp_path)
+    assert r.returncode == 0, r.stderr
+    assert f"{tmp_path.name}:model: 1 runs, 1.0 core-min" in r.stdout
+    assert "simulation core-minutes: 11.0" in r.stdout
+
+
+def test_unfinished_command_bench_fails(tmp_path):
+    d = make_run(tmp_path, "model", "tt_sample_1", 0.0, 60.0, log="command.log")
+    (d / "command.log").unlink()
+    r = run("--total", tmp_path)
+    assert r.returncode != 0
+    assert "no command.log" in r.stderr
 
 
 def test_total_of_an_empty_folder_fails(tmp_path):

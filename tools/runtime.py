@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run times of signoff's ngspice runs."""
+"""Run times of signoff's runs"""
 import re
 import sys
 from pathlib import Path
@@ -9,10 +9,19 @@ USAGE = """usage:
     python3 tools/runtime.py --total OUT_DIR [OUT_DIR ...]       core-minutes of every run, by bench"""
 
 
+# a deck's run leaves run.log, a command bench's run command.log, each beside its command line
+LOGS = ("run.log", "command.log")
+
+
+def commands(out):
+    """Every run's command-line file under OUT."""
+    return sorted(cmd for log in LOGS for cmd in Path(out).rglob(f"{log}.cmd"))
+
+
 def runs(out, bench, corner):
     """Run folders of BENCH at CORNER under OUT: .../BENCH/CORNER or .../BENCH/CORNER_<at values>."""
     found = []
-    for cmd in sorted(Path(out).rglob("run.log.cmd")):
+    for cmd in commands(out):
         folder = cmd.parent
         if folder.parent.name != bench:
             continue
@@ -24,11 +33,14 @@ def runs(out, bench, corner):
 
 def seconds(folder):
     """Wall time of one run: from its command line to the last write of its log."""
-    cmd = folder / "run.log.cmd"
-    log = folder / "run.log"
-    if not log.is_file():
-        raise ValueError(f"{folder}: no run.log")
-    return log.stat().st_mtime - cmd.stat().st_mtime
+    for name in LOGS:
+        cmd = folder / f"{name}.cmd"
+        if cmd.is_file():
+            log = folder / name
+            if not log.is_file():
+                raise ValueError(f"{folder}: no {name}")
+            return log.stat().st_mtime - cmd.stat().st_mtime
+    raise ValueError(f"{folder}: no command line of a run")
 
 
 def per_corner(out, bench, corners):
@@ -55,7 +67,7 @@ def total(outs):
     by_bench = {}
     bad = 0
     for out in outs:
-        cmds = sorted(Path(out).rglob("run.log.cmd"))
+        cmds = commands(out)
         if not cmds:
             print(f"{out}: no run folder", file=sys.stderr)
             bad = 1

@@ -64,7 +64,7 @@ each, and doc/design-notes.md the failures met on the way.
 ## Results
 
 The figures below come from `signoff run signoff/blarik.toml` and `signoff run signoff/column.toml` in CI
-on a clean clone (2026-12-24). Every row is judged at the five corners of the locked limits (tt, ss_cold,
+on a clean clone (2026-12-24); the last such run gave the same figures for every row below. Every row is judged at the five corners of the locked limits (tt, ss_cold,
 ff_hot, sf_cold, fs_hot) unless it says otherwise, and the worst corner is given. "Extracted" means that the
 drawn column is simulated from its extracted netlist (wiring capacitance) and the other cells from their
 schematics.
@@ -97,21 +97,22 @@ schematics.
 | ISO falls with VDDP above 90 % | at least 90 % | 99.8 % | ff_hot | schematic | met |
 | wake from 0 V, both clock phases | 64 of 64 bits | 64 | every corner | extracted | met |
 | lines during wake | at most 80 mV | 72.2 mV | sf_cold | extracted | met |
-| model read access against transistors (2 samples) | at most 15 % | 5.69 % | ss_cold | model, extracted | met (signoff sim) |
-| bit-failure probability at 0.6 V (stretch) | at most 1e-6 | 4e-23 | ss_cold | model | met (signoff sim) |
-| sequencer testbench: failures, cycles | 0, at least 1000 | 0, 1200 | Icarus | RTL | met (signoff sim) |
-| sequencer flow: route violations, setup, hold, derate | 0, 0 ns, 0 ns, 5 % | 0, 4.83 ns, 0.12 ns, 5 % | slow, fast | routed | met (signoff sim) |
+| model read access against transistors (2 samples) | at most 15 % | 5.69 % | ss_cold | model, extracted | met |
+| bit-failure probability at 0.6 V (stretch) | at most 1e-6 | 4e-23 | ss_cold | model | met |
+| sequencer testbench: failures, cycles | 0, at least 1000 | 0, 1200 | Icarus | RTL | met |
+| sequencer flow: route violations, setup, hold, derate | 0, 0 ns, 0 ns, 5 % | 0, 4.83 ns, 0.12 ns, 5 % | slow, fast | routed | met |
 | DRC, LVS and the layout fault of the column | clean, match, caught | | | drawn | met |
 | the write-path fault (write_wp_tap) | caught | caught | | | met |
 
-The wordline glitch, WWL-to-data gap and wake-with-CLK-high rows at 0.8 V come from the same checkerboard runs:
-they are met at four corners and open at fs_hot, where the run stops. The rows marked "signoff sim" come from
-`signoff sim signoff/blarik.toml model|seq_bench|seq_flow` on 2026-12-24 (the model at all five corners), made
-after that CI run. doc/datasheet.md is the user guide, with the timing, retention and plots.
+The rows at 0.8 V that come from the same checkerboard runs are open with it. Of their four corners that ran
+through, the WWL-to-data gap is 1.31 ns at worst (ss_cold, limit 1 ns) and the wake with CLK high reads 16 of
+16 bits at each, but the unselected-wordline glitch is 91.1 mV at ss_cold against 80 mV (20 to 22 mV at tt,
+ff_hot and sf_cold): that row is missed, and signoff/pending says so. doc/datasheet.md is the user guide, with the timing, retention and plots.
 
-The CI run took 68 min of wall time on 8 cores and 499 simulation core-minutes (the sum of the run folders'
-times, printed by tools/runtime.py), above the 180 core-minutes that a two-core machine needs; that figure is
-also in signoff/pending.
+The last CI run (clean clone, 8 cores, 2026-12-24, with the model, the sequencer's testbench and flow and all
+four faults) took 76 min of wall time and 502 simulation core-minutes (the sum of the run folders' times,
+tools/runtime.py; the CI log of that run printed 477.5 because the tool then skipped the command benches'
+folders). That is above the 180 core-minutes that a two-core machine needs, and signoff/pending says so.
 
 ## Use
 

@@ -359,6 +359,9 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   1 ns largest step, and every clock edge forces short steps through every block at once.
 - Attempts so far: the largest step and KLU (ten times faster, above), three on write_margin (above), the wake
   deck's largest step. The 180 core-minutes need the march at a third of its time.
+- The next CI run (2026-12-24, machine to itself, with the model, the sequencer's bench and flow and four
+  faults) took 76 min and 502 core-minutes: march_cb 193, write_margin 146, wake 88, model 23. The wake deck
+  grew from 58 to 88 core-minutes when it took the routed sequencer (158 cells against 54).
 - Status: signoff/pending (signoff_time).
 
 ## Routed sequencer: an open output and the hold repair (2026-12-24)
@@ -391,3 +394,10 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
 - Also: the cell and periphery leakage fits of the form I0 exp(V/V_d) exp((T - T0)/T_s) miss by up to 22 %
   (cells) and 49 % (periphery) over -20 to 85 C and 0.45 to 0.8 V; the periphery's dependence on supply
   changes with temperature. doc/retention_sweep.md compares the fit with transistor runs.
+
+## Unselected wordline 91.1 mV at ss_cold, 0.8 V (2026-12-24, open)
+- Failed: march_cb at ss_cold, 0.8 V printed wl_glitch_mv = 91.0646 against 80 mV in both CI sign-off runs of
+  2026-12-24; tt, ff_hot and sf_cold gave 20.3 to 22.5 mV. The sign-off listed the row as an error because
+  the fs_hot run stops, which hid this miss until the run logs were read.
+- Cause: being traced from a rerun of the ss_cold deck that writes its waveforms (build/glitch).
+- Status: signoff/pending (blarik:spec:wl_glitch).

@@ -107,7 +107,8 @@ schematics.
 The rows at 0.8 V that come from the same checkerboard runs are open with it. Of their four corners that ran
 through, the WWL-to-data gap is 1.31 ns at worst (ss_cold, limit 1 ns) and the wake with CLK high reads 16 of
 16 bits at each, but the unselected-wordline glitch is 91.1 mV at ss_cold against 80 mV (20 to 22 mV at tt,
-ff_hot and sf_cold): that row is missed, and signoff/pending says so. doc/datasheet.md is the user guide, with the timing, retention and plots.
+ff_hot and sf_cold): that row is missed, and signoff/pending says so. The 91.1 mV is the tail of the read
+row's own wordline, which the measure's window cuts off too early at the slow corner (doc/design-notes.md). doc/datasheet.md is the user guide, with the timing, retention and plots.
 
 The last CI run (clean clone, 8 cores, 2026-12-24, with the model, the sequencer's testbench and flow and all
 four faults) took 76 min of wall time and 502 simulation core-minutes (the sum of the run folders' times,

@@ -157,7 +157,7 @@ schematics. Every figure comes from the CI sign-off (`signoff run signoff/blarik
 | hold SNM at 0.45 V (stretch) | positive | 181.3 mV | tt | schematic | met |
 | bit-failure probability at 0.6 V (stretch) | at most 1e-6 | 4e-23 | ss_cold | model | met |
 | restore lead at -20 C, 1.2 V | at least 1 ns | 0.77 ns | ff, -20 C | schematic | open |
-| unselected wordline glitch, 0.8 V | at most 80 mV | 91.1 mV | ss_cold | extracted | missed |
+| unselected wordline glitch, 0.8 V | at most 80 mV | 91.1 mV (the tail of the read row's own wordline) | ss_cold | extracted | missed |
 
 The project's own rows (orderings, clamps, switch, wake) are in the README's results table. The open rows and
 the reasons they are open are listed in signoff/pending.

@@ -399,5 +399,13 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
 - Failed: march_cb at ss_cold, 0.8 V printed wl_glitch_mv = 91.0646 against 80 mV in both CI sign-off runs of
   2026-12-24; tt, ff_hot and sf_cold gave 20.3 to 22.5 mV. The sign-off listed the row as an error because
   the fs_hot run stops, which hid this miss until the run logs were read.
-- Cause: being traced from a rerun of the ss_cold deck that writes its waveforms (build/glitch).
+- Cause, from a rerun of the CI run's ss_cold deck that also wrote its waveforms (ngspice by hand on a copy of
+  the run folder, 2026-12-24, again 91.06 mV and 512 bits): the highest line was RWL15 at 2214.2 ns, 4.2 ns
+  after the rising edge that ended its own read. At ss_cold the read row's RWL falls through 50% about 3 ns
+  after that edge and below 10% of VDD 4.2 to 4.7 ns after it, while the measure's window for a row's own
+  cycle ends 4 ns after the edge. So the measure took the tail of the row's own wordline for a glitch, as in
+  the note of 2026-12-23 above, with a window that is too short at the slow corner.
+- With each row's window kept open until its own line is below 10% of VDD (and at least 4 ns), the same
+  waveforms give 18.1 mV, on WWL7 at 187.2 ns: the unselected lines are well below the limit.
+- Fix planned: that window in tools/march.py; it changes every march deck, so it lands with a sign-off run.
 - Status: signoff/pending (blarik:spec:wl_glitch).

@@ -156,14 +156,14 @@ def test_retention_current_counts_256_cells():
 # ---- the bench's readers ----
 
 def test_raw_file_is_read():
-    plot = spice.read_raw(os.path.join(CASES, "model_sweep.raw"))[0]
+    plot = spice.read_raw(os.path.join(CASES, "model_sweep_raw.txt"))[0]
     assert list(spice.vector(plot, "v(xc.rbl)", "case")) == [0.7999, 0.3999, 0.0]
     assert spice.vector(plot, "@n.xc.x182.nsg13_lv_nmos[ids]", "case")[1] == 8e-6
 
 
 @pytest.mark.parametrize("name, message", [
-    ("model_sweep_truncated.raw", "truncated"),
-    ("model_sweep_garbled.raw", "is not a number"),
+    ("model_sweep_truncated_raw.txt", "truncated"),
+    ("model_sweep_garbled_raw.txt", "is not a number"),
     ("no_such_file.raw", "can't be read"),
 ])
 def test_bad_raw_file_fails(name, message):
@@ -172,7 +172,7 @@ def test_bad_raw_file_fails(name, message):
 
 
 def test_missing_vector_fails():
-    plot = spice.read_raw(os.path.join(CASES, "model_sweep.raw"))[0]
+    plot = spice.read_raw(os.path.join(CASES, "model_sweep_raw.txt"))[0]
     with pytest.raises(spice.SpiceError, match="no vector v\\(xc.xrd_so\\)"):
         spice.vector(plot, "v(xc.xrd_so)", "case")
 

@@ -270,7 +270,7 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
 ## Restore lead under 1 ns at -20 C, 1.2 V (2026-12-24, open)
 - Failed: `make crossings` (write_margin at every process, -20 C, 1.2 V, 2026-12-24): restore_lead_ns 0.766
   (ff), 0.880 (fs), 0.881 (sf) and 0.875 ns (tt) against the 1 ns ordering, while the write still flips with
-  505 to 558 mV of margin. The locked corners run 1.2 V only at 85 C, where the lead is longer. The case is
+  505 to 558 mV of margin. The locked corners run 1.2 V only at 85 C, where the restore lead is longer. The case is
   kept as the row restore_lead_cold_high_supply.
 - Cause: the write assist's restore stage charges an NMOS gate whose threshold rises in the cold, so tw - tf
   shrinks most at high supply and low temperature.

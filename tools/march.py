@@ -195,15 +195,32 @@ class March:
                 w(f".ic v({cell(r, b, 'q')})={{{q}*{self.level}}} v({cell(r, b, 'qb')})={{{1 - q}*{self.level}}}")
 
     def glitch(self, w):
-        """Highest WWL and RWL of each row outside the cycles that address it (4 ns past the next edge)."""
+        """Highest WWL and RWL of each row outside the cycles that address it. A cycle's window runs from its
+        rising edge to 4 ns past the next one, or, if the row's own line is still above 10% of VDD at that edge,
+        until it is back at rest (below 2% of VDD), but never more than half a period past the edge: a line
+        that is slower still, or stuck, counts."""
+        w("let wlo = 0.02 * @vsupref[dc]")
         w("let gl = 0")
         for r in range(N):
-            windows = [(self.edge(n), self.edge(n + 1) + 4.0) for n, c in enumerate(self.cycles)
-                       if (c["we"] or c["re"]) and c["a"] == r]
-            mask = " + ".join(f"(time ge {a:.3f}e-9) * (time lt {b:.3f}e-9)" for a, b in windows) or "0"
-            w(f"let m = 1 - ({mask})")
+            cycles = [n for n, c in enumerate(self.cycles) if (c["we"] or c["re"]) and c["a"] == r]
             for line in ("wwl", "rwl"):
-                w(f"let g1 = vecmax(v(x1.xcore.{line}{r}) * m)")
+                node = f"v(x1.xcore.{line}{r})"
+                terms = []
+                for k, n in enumerate(cycles):
+                    end = self.edge(n + 1)
+                    w(f"let e{k} = {end + 4.0:.3f}e-9")
+                    w("let v0 = 0")
+                    w(f"meas tran v0 find {node} at={end:.3f}n")
+                    w("if v0 > wth")
+                    w("  let tf = -1")
+                    w(f"  meas tran tf when {node}=$&wlo fall=1 td={end:.3f}n")
+                    w(f"  if (tf > e{k}) & (tf lt {end + T / 2:.3f}e-9)")
+                    w(f"    let e{k} = tf")
+                    w("  end")
+                    w("end")
+                    terms.append(f"(time ge {self.edge(n):.3f}e-9) * (time lt e{k})")
+                w(f"let m = 1 - ({' + '.join(terms) or '0'})")
+                w(f"let g1 = vecmax({node} * m)")
                 w("if g1 > gl")
                 w("  let gl = g1")
                 w("end")
@@ -519,7 +536,9 @@ def wake():
              "inputs parked on a write of 0x0000 to row 0, then rows 0 and 15 read (64 bits)", words)
     m.wakes = (14.0, 24.0)
     m.seq = "gates_wake"
-    m.park(PARK)
+    # park until the fourth edge only: both memories take their first access at the fourth edge (70 ns) at
+    # every corner, and each idle cycle costs as much simulation time as the power-up
+    m.park(PARK - 2)
     m.read(0, words[0])
     m.read(15, words[15])
     return m

@@ -362,6 +362,21 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
 - The next CI run (2026-12-24, machine to itself, with the model, the sequencer's bench and flow and four
   faults) took 76 min and 502 core-minutes: march_cb 193, write_margin 146, wake 88, model 23. The wake deck
   grew from 58 to 88 core-minutes when it took the routed sequencer (158 cells against 54).
+- Tried on the marches (2026-12-25): ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices (it
+  prints "Reducing trtol to 1 for xspice 'A' devices"), which is why `.options trtol=7` changed nothing in the
+  kit's notes; `set xtrtol=7` keeps 7. With it, march_cb at tt reached 1587 ns in 13.6 min, about 1.5 times
+  faster, but stopped there with "timestep too small", as did ss_cold (148.8 ns), fs_hot (1127 ns) and
+  march_aid at tt (773 ns) (`signoff sim signoff/blarik.toml march_cb --corner CORNER --at vdd=0.8` and
+  march_aid at tt, on a copy with that setting). The longer steps land in the same fast edges of the write
+  assist that stop the fs_hot run. Dropped: the decks keep trtol at 1.
+- Measured on the wake deck at tt (a copy of the CI run's folder with `rusage all`, 2026-12-25): 2143
+  accepted and 681 rejected time points over 175 ns, about 400 in each 40 ns whether the memories power up
+  or idle, 1037 s in all. So the parked idle cycles after the first access edge cost as much as the wake.
+- Fix: both memories take their first access at the fourth edge (70 ns) at every corner, so the wake deck
+  now parks four edges instead of six and ends at 135 ns. `signoff sim signoff/blarik.toml wake --corner
+  CORNER --at vdd=0.8` at tt and ss_cold (2026-12-25) gave every figure as before (64 bits, t_wake 55.90 and
+  45.90 ns, wl_wake_mv 14.98 and 7.79, pulse_mv 502.5 and 526.5) in 14.9 and 14.3 min, against 17.3 min for
+  the old deck alone at tt and 17.6 to 18.4 min in the CI run.
 - Status: signoff/pending (signoff_time).
 
 ## Routed sequencer: an open output and the hold repair (2026-12-24)
@@ -395,7 +410,7 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   (cells) and 49 % (periphery) over -20 to 85 C and 0.45 to 0.8 V; the periphery's dependence on supply
   changes with temperature. doc/retention_sweep.md compares the fit with transistor runs.
 
-## Unselected wordline 91.1 mV at ss_cold, 0.8 V (2026-12-24, open)
+## Unselected wordline 91.1 mV at ss_cold, 0.8 V (2026-12-24)
 - Failed: march_cb at ss_cold, 0.8 V printed wl_glitch_mv = 91.0646 against 80 mV in both CI sign-off runs of
   2026-12-24; tt, ff_hot and sf_cold gave 20.3 to 22.5 mV. The sign-off listed the row as an error because
   the fs_hot run stops, which hid this miss until the run logs were read.
@@ -405,7 +420,12 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   after that edge and below 10% of VDD 4.2 to 4.7 ns after it, while the measure's window for a row's own
   cycle ends 4 ns after the edge. So the measure took the tail of the row's own wordline for a glitch, as in
   the note of 2026-12-23 above, with a window that is too short at the slow corner.
-- With each row's window kept open until its own line is below 10% of VDD (and at least 4 ns), the same
-  waveforms give 18.1 mV, on WWL7 at 187.2 ns: the unselected lines are well below the limit.
-- Fix planned: that window in tools/march.py; it changes every march deck, so it lands with a sign-off run.
-- Status: signoff/pending (blarik:spec:wl_glitch).
+- Fix: tools/march.py keeps each row's window open past the edge that ends its cycle while the row's own
+  line is still above 10% of VDD at that edge, until that line is back at rest (below 2% of VDD), for at
+  least 4 ns and at most half a period, so a line that is slower still or stuck counts. Ending the window at
+  10% instead left the tail just under the threshold in the figure: the saved waveforms gave 78.8 mV, all of
+  it own tails. With the 2% rest level they give 18.1 mV on WWL7, a real coupling glitch during the write
+  of row 2. The own lines reach 2% 1.8 to 4.7 ns after their edge.
+- Shown by: `signoff sim signoff/blarik.toml march_cb --corner ss_cold --at vdd=0.8` (2026-12-25):
+  wl_glitch_mv = 18.0979, 512 bits, wwl_data_gap_ns = 1.307, wake_bits = 16; the same at tt gave 20.3046 mV
+  and 3.718 ns, as before the change.

@@ -39,9 +39,9 @@ XP6 doneb done VDDP VDDP sg13_lv_pmos w=0.45u l=0.13u ng=1
 XN6 doneb done VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * delay chain
-* Each stage charges its node through a weak PMOS and senses it with a high-skew inverter
-* (PMOS 2u against 0.15u/0.6u, trip near VDDP - |Vtp|). An NMOS clears the node at once, so
-* the chain is back at rest a few gate delays after p falls.
+* Stages 1 and 2 charge their node through a weak PMOS, stage 3 through a resistor, and each
+* senses it with a high-skew inverter (trip near VDDP - |Vtp|). An NMOS clears the node at once,
+* so the chain is back at rest a few gate delays after p falls.
 * The sense NMOS are single 0.15u/0.6u devices, not stacks: a stack of short ones leaks 60
 * times less but slows the stages 1.5 times at ss -20 C and not at ff 85 C, which breaks the
 * restore ordering at 1.2 V.
@@ -65,15 +65,22 @@ XD2p tfb s2 VDDP VDDP sg13_lv_pmos w=2u l=0.13u ng=1
 XD2n tfb s2 VSS VSS sg13_lv_nmos w=0.15u l=0.6u ng=1
 
 * stage 3, tw - tf, VDDC restore
-* The NMOS gate capacitor takes charge only above its threshold, so this stage shrinks
-* less over the corners than a plain one: tw - tf stays above 1.1 ns at ff 85 C 1.2 V
-* while tw stays under 8 ns at ss -20 C 0.8 V.
-* PMOS 0.15u/0.5u into a 0.8u x 0.8u gate: about 3.3 ns at ss -20 C 0.8 V and 1.36 ns
-* at ff 85 C 1.2 V, the header's restore plus 1 ns
-XS3p s3 tfb VDDP VDDP sg13_lv_pmos w=0.15u l=0.5u ng=1
+* Charge s3 through rppd, not a weak PMOS: a MOS-limited stage shrinks 3.5 times from
+* ss -20 C 0.8 V to ff -20 C 1.2 V, faster than the header's restore, and left under 1 ns of
+* restore lead at ff -20 C 1.2 V. The PMOS gate capacitor takes its charge only below
+* VDDP - |Vtp|, early on the RC ramp, so the stage lengthens with the supply: about 2.3 ns
+* at ss -20 C 0.8 V and 1.4 ns at ff -20 C 1.2 V. The switch is off at rest, so the resistor
+* carries no static current.
+* switch 1u/0.13u: small against the resistor at ss -20 C 0.8 V
+XS3p s3r tfb VDDP VDDP sg13_lv_pmos w=1u l=0.13u ng=1
+* rppd, not rhigh: 1.22 times from best to worst case against 1.67 for rhigh, and a small
+* temperature coefficient; 0.5u x 67u, about 34 kOhm
+XR3 s3r s3 VSS rppd w=0.5e-6 l=67e-6 m=1 b=0
 XS3n s3 tfb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XC3 VSS s3 VSS VSS sg13_lv_nmos w=0.8u l=0.8u ng=1
-XD3p twb s3 VDDP VDDP sg13_lv_pmos w=2u l=0.13u ng=1
+* PMOS gate capacitor 1.6u x 1.6u, about 30 fF while inverted
+XC3 VDDP s3 VDDP VDDP sg13_lv_pmos w=1.6u l=1.6u ng=1
+* sense PMOS 1u: a 2u one cost 0.1 ns at ss -20 C 0.8 V for the same lead at ff
+XD3p twb s3 VDDP VDDP sg13_lv_pmos w=1u l=0.13u ng=1
 XD3n twb s3 VSS VSS sg13_lv_nmos w=0.15u l=0.6u ng=1
 
 * outputs, NAND2 and driver each

@@ -224,10 +224,14 @@ with WWLEN low is p = 0 and done = 0 with the chain at rest.
 
 ### Timing
 
-Each delay stage charges a node through a long-L PMOS (it leaks less than a long NMOS) and senses it with a
-high-skew inverter, which trips near VDDP - |Vtp|. An NMOS clears the node at once, and the chain is back at
-rest a few gate delays after p falls. The restore stage adds an NMOS gate capacitor, which takes charge only
-above its threshold. That stage therefore shrinks less over the corners than a plain one.
+The first two delay stages charge a node through a long-L PMOS (it leaks less than a long NMOS) and sense it
+with a high-skew inverter, which trips near VDDP - |Vtp|. An NMOS clears each node at once, and the chain is
+back at rest a few gate delays after p falls. The restore stage charges its node through an rppd resistor
+behind a PMOS switch, into a PMOS gate capacitor. A MOS-limited stage there shrank 3.5 times from ss -20 C,
+0.8 V to ff -20 C, 1.2 V, faster than the header's own restore, and left less than 1 ns between the restore
+and the wordline's fall at ff -20 C, 1.2 V. The resistor sets the ramp instead, and the PMOS capacitor takes
+its charge only below VDDP - |Vtp|, early on that ramp, so the stage even lengthens with the supply. The
+switch is off at rest, and the resistor carries no static current.
 
 These figures were taken on the write_margin bench at ss -20 C, 0.8 V, from WWLEN at 50% to the output at 50%:
 
@@ -235,16 +239,18 @@ These figures were taken on the write_margin bench at ss -20 C, 0.8 V, from WWLE
 |---|---|
 | CLR, FLT and WP rise after WWLEN | about 1.2 ns |
 | tc | about 2.5 ns |
-| tf | about 3.2 ns |
-| tw | about 6.6 ns |
+| tf | about 3.3 ns |
+| tw | about 5.6 ns |
 
 | stage | devices | delay | what it covers |
 |---|---|---|---|
 | 1 (tc) | PMOS 0.15u/0.3u into a 0.5u x 1u NMOS gate | about 2.5 ns at ss -20 C, 0.8 V | the row decoder, the write drivers' CLR path and the collapse of VDDC through 16 cells, with the wordline still rising, at a 180 mV drop |
 | 2 (tf - tc) | PMOS 1u/0.13u, no capacitor | about 0.7 ns | the bitlines carry the word. A longer data phase gave no margin at ss -20 C, a longer tc did |
-| 3 (tw - tf) | PMOS 0.15u/0.5u into a 0.8u x 0.8u NMOS gate | about 3.3 ns at ss -20 C, 0.8 V and 1.36 ns at ff 85 C, 1.2 V | the header restores VDDC, then 1 ns |
+| 3 (tw - tf) | PMOS switch 1u/0.13u, rppd 0.5u x 67u (about 34 kOhm), into a 1.6u x 1.6u PMOS gate (about 30 fF), sense PMOS 1u | about 2.3 ns at ss -20 C, 0.8 V and 1.4 ns at ff -20 C, 1.2 V | the header restores VDDC, then 1 ns |
 
-The gate capacitor keeps tw - tf above 1.1 ns at ff 85 C, 1.2 V while tw stays under 8 ns at ss -20 C, 0.8 V.
+rppd is used rather than rhigh because it spreads 1.22 times from its best to its worst case against 1.67
+times, with a small temperature coefficient. The restore stage keeps the restore lead at 1.24 ns or more
+at every process at -20 C, 1.2 V, and the written wordline falls 7.8 ns after WWLEN at ss -20 C, 0.8 V.
 
 | output | load | driver |
 |---|---|---|
@@ -262,7 +268,8 @@ With ISO high and WWLEN low at 0.6 V, a settled transient gave 0.51 nA at tt 27 
 A stack of minimum-L NMOS there leaks 60 times less but slows the stages 1.5 times at ss -20 C and not at
 ff 85 C, which breaks the restore ordering at 1.2 V. The single long NMOS was kept for that reason. These
 figures were taken while the assist sat on the retained supply. On VDDP it is off in retention and draws none
-of it there.
+of it there. The resistor stage, with its wider switch and its PMOS gate capacitor, added about 4 nA at
+ff 85 C, 1.2 V (75.1 to 79.5 nA, a settled transient of the assist alone, 2026-12-25).
 
 ## Checking the cells
 
@@ -276,5 +283,5 @@ parse and hold their figures. The read_access bench uses the drawn column where 
 | LEN before the local precharge gate (len_lead_ns), drawn column | 4.02 ns | same run |
 | read wordline rise to Q at 0.8 V (t_wl_q_ns), schematic column | 0.92 ns | `... read_access --corner tt --samples 0 --schematic`, 2026-12-24 |
 | hold SNM at 0.45 V, no mismatch (snm_mv) | 181.33 mV | `signoff sim signoff/blarik.toml hold_snm --corner tt --samples 0`, 2026-12-24 |
-| write margin at 0.8 V, no mismatch (wm_mv) | 253.12 mV | `signoff sim signoff/blarik.toml write_margin --corner tt --samples 0`, 2026-12-24 |
-| cell supply back before WWL falls (restore_lead_ns) | 1.99 ns | same run |
+| write margin at 0.8 V, no mismatch (wm_mv) | 253.1 mV | `signoff sim signoff/blarik.toml write_margin --corner tt --at vdd=0.8 --samples 0`, 2026-12-25 |
+| cell supply back before WWL falls (restore_lead_ns) | 1.31 ns | same run |

@@ -453,3 +453,14 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
 - Shown by: `signoff sim signoff/blarik.toml march_cb --corner ss_cold --at vdd=0.8` (2026-12-25):
   wl_glitch_mv = 18.0979, 512 bits, wwl_data_gap_ns = 1.307, wake_bits = 16; the same at tt gave 20.3046 mV
   and 3.718 ns, as before the change.
+
+## Idle hold with the clock running did not finish (2026-12-24)
+- Failed: `make idle_hold`, the clock-running case (20 us of the whole memory, 1000 clock cycles, ff_hot,
+  0.8 V), was stopped after two hours of wall time and 67 min of CPU on a machine shared with other runs, and
+  gave no value.
+- Fix: none to the circuit; the case was run again alone on a core, `signoff sim signoff/blarik.toml
+  idle_hold --corner ff_hot --at clock=1 --at vdd=0.8` (2026-12-25), and took 101 min: 256 cells held, 32 of
+  32 bits read back, lowest VDDC 799.8 mV (doc/idle_hold.md). That run used the write assist before its
+  restore stage was rebuilt (the note "Restore lead under 1 ns at -20 C, 1.2 V"). The assist stays at rest
+  through an idle hold, but the case was not run again on the new stage.
+

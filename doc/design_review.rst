@@ -30,7 +30,7 @@ Review of the plan
      - high
      - the write is self-timed in the write assist: WP ends after tw, before the next rising edge
      - march_cb ``wwl_data_gap_ns`` (rows wwl_data_gap, wwl_data_gap_high_supply) with the checkerboard
-     - fixed; met at 1.2 V and at four corners at 0.8 V; open at fs_hot 0.8 V, where march_cb stops (signoff/pending)
+     - fixed; met at every corner at 0.8 V and 1.2 V (CI sign-off of 2026-12-25)
    * - DR-2
      - a one-bit write misses the float window: the supply collapse depends on the data
      - high
@@ -44,8 +44,8 @@ Review of the plan
      - CLR, FLT and WP are active high and rest low
      - write_margin ``flt_rest_mv`` and ``restore_lead_ns`` (rows flt_rest, restore_lead); ``make idle_hold``
        (doc/idle_hold.md)
-     - fixed; flt_rest and restore_lead met at 0.8 V; restore_lead_cold_high_supply open (signoff/pending);
-       idle hold with the clock stopped passed, with the clock running not finished (signoff/pending idle_hold)
+     - fixed; flt_rest, restore_lead and restore_lead_cold_high_supply met (CI sign-off of 2026-12-25); idle
+       hold passed with the clock stopped and running (doc/idle_hold.md)
    * - DR-4
      - the read path returned the complement of the stored bit
      - high
@@ -70,7 +70,7 @@ Review of the plan
      - only measured nodes saved, every edge set, retention from a settled state; see the run-time notes in
        doc/design-notes.md
      - ``.ci/run`` prints each bench's core-minutes; over budget, listed in signoff/pending (signoff_time)
-     - open: 499 core-minutes in the CI run of 2026-12-24 against 180 (signoff/pending signoff_time)
+     - open: 467.5 core-minutes in the CI run of 2026-12-25 against 180 (signoff/pending signoff_time)
    * - DR-8
      - CI time of the write-margin mismatch runs
      - low
@@ -106,7 +106,7 @@ Review against the specification
        takes no access
      - march_cb ``wake_bits`` (row wake_clock_high), march_aid ``wake_bits`` (row wake_clock_low), wake
        bench (row wake_from_off)
-     - fixed; wake_clock_low and wake_from_off met; wake_clock_high open at fs_hot 0.8 V (march_cb stops)
+     - fixed; wake_clock_low, wake_from_off and wake_clock_high met (CI sign-off of 2026-12-25)
    * - R2-2
      - retention entered during a read leaves the read bitlines floating with the periphery powered
      - medium
@@ -180,4 +180,5 @@ Review of the first circuit
      - medium
      - the end time is taken before ``linearize`` and kept; the stop at fs_hot is mended at its cause
      - tests/test_march_guard.py (a deck stopped on purpose prints no figure); march_cb at fs_hot, 0.8 V
-     - fixed; the stop at fs_hot 0.8 V is open (signoff/pending checkerboard)
+     - fixed; march_cb at fs_hot, 0.8 V runs through since the write assist's restore stage was rebuilt; the
+       cause of the stop is not known (doc/design-notes.md)

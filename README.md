@@ -64,56 +64,57 @@ each, and doc/design-notes.md the failures met on the way.
 ## Results
 
 The figures below come from `signoff run signoff/blarik.toml` and `signoff run signoff/column.toml` in CI
-on a clean clone (2026-12-24); the last such run gave the same figures for every row below. Every row is judged at the five corners of the locked limits (tt, ss_cold,
+on a clean clone (2026-12-25), which ended SIGNOFF PASS for both. Every row is judged at the five corners of the locked limits (tt, ss_cold,
 ff_hot, sf_cold, fs_hot) unless it says otherwise, and the worst corner is given. "Extracted" means that the
 drawn column is simulated from its extracted netlist (wiring capacitance) and the other cells from their
 schematics.
 
 | row | limit | worst | at | netlist | status |
 |---|---|---|---|---|---|
-| checkerboard, whole circuit, 0.8 V, 0.5 us hold at 0.6 V | 512 of 512 bits | 512 at four corners | fs_hot stops at 186.5 ns | extracted | open (signoff/pending) |
+| checkerboard, whole circuit, 0.8 V, 0.5 us hold at 0.6 V | 512 of 512 bits | 512 | every corner | extracted | met |
 | the same march at 1.2 V | 512 of 512 bits | 512 | ff_hot, fs_hot | extracted | met |
 | address-in-data | 256 of 256 bits | 256 | tt | extracted | met |
 | read wordline to Q, 0.8 V | at most 8 ns | 3.91 ns | ss_cold | extracted | met |
 | the same, 20 mismatch samples | at most 8 ns | 4.56 ns | ss_cold | extracted | met |
 | read wordline to Q, column alone (signoff/column.toml) | at most 8 ns | 3.77 ns | ss_cold | extracted | met |
 | hold SNM at 0.6 V, worst of 50 samples | at least 60 mV | 188.1 mV | sf_cold | schematic | met |
-| write margin at 0.8 V, worst of 50 samples | at least 100 mV | 147.7 mV | ss_cold | schematic | met |
+| write margin at 0.8 V, worst of 50 samples | at least 100 mV | 133.6 mV | ss_cold | schematic | met |
 | retention current, 0.6 V, 27 C | at most 40 nA | 5.79 nA | tt | extracted | met |
 | retention current, 0.6 V, every corner | at most 1 uA | 477 nA | ff_hot | extracted | met |
-| write plus read energy, 0.8 V | at most 2 pJ | 1.79 pJ | tt | extracted | met |
+| write plus read energy, 0.8 V | at most 2 pJ | 1.80 pJ | tt | extracted | met |
 | hold SNM at 0.45 V (stretch) | positive | 181.3 mV | tt | schematic | met |
-| unselected wordline glitch, 1.2 V | at most 120 mV | 35.7 mV | ff_hot | extracted | met |
-| WWL low to next data, 1.2 V | at least 1 ns | 6.72 ns | fs_hot | extracted | met |
+| unselected wordline glitch, 0.8 V | at most 80 mV | 23.4 mV | ff_hot | extracted | met |
+| the same at 1.2 V | at most 120 mV | 33.9 mV | ff_hot | extracted | met |
+| WWL low to next data, 0.8 V | at least 1 ns | 2.32 ns | ss_cold | extracted | met |
+| the same at 1.2 V | at least 1 ns | 6.67 ns | fs_hot | extracted | met |
 | LEN before precharge | at least 0 ns | 1.35 ns | ff_hot | extracted | met |
-| VDDC restored before WWL falls | at least 1 ns | 1.71 ns | sf_cold | schematic | met |
-| the same at -20 C, 1.2 V | at least 1 ns | 0.77 ns | ff, -20 C | schematic | open (signoff/pending) |
+| VDDC restored before WWL falls | at least 1 ns | 1.25 ns | fs_hot | schematic | met |
+| the same at -20 C, 1.2 V | at least 1 ns | 1.24 ns | ff, -20 C | schematic | met |
 | HFLT and WWL at rest between writes | at most 80 mV | 1.2 mV | tt | schematic | met |
+| wake with CLK high, first edge takes no access | 16 of 16 bits | 16 | every corner | extracted | met |
 | wake with CLK low, parked write not taken | 16 of 16 bits | 16 | tt | extracted | met |
 | lines low in retention | at most 60 mV | 0.014 mV | ff_hot | extracted | met |
-| VDDP drop during a row write | at most 5 % | 4.94 % | ff_hot | schematic | met |
+| VDDP drop during a row write | at most 5 % | 4.97 % | ff_hot | schematic | met |
 | switch off-current at 0.6 V | at most 60 nA | 35.5 nA | ff_hot | schematic | met |
 | switch opens after ISO | at least 0 ns | 0.96 ns | ff_hot | schematic | met |
 | ISO falls with VDDP above 90 % | at least 90 % | 99.8 % | ff_hot | schematic | met |
 | wake from 0 V, both clock phases | 64 of 64 bits | 64 | every corner | extracted | met |
-| lines during wake | at most 80 mV | 72.2 mV | sf_cold | extracted | met |
+| lines during wake | at most 80 mV | 4.79 mV | sf_cold | extracted | met |
 | model read access against transistors (2 samples) | at most 15 % | 5.69 % | ss_cold | model, extracted | met |
-| bit-failure probability at 0.6 V (stretch) | at most 1e-6 | 4e-23 | ss_cold | model | met |
+| bit-failure probability at 0.6 V (stretch) | at most 1e-6 | 2e-19 | sf_cold | model | met |
 | sequencer testbench: failures, cycles | 0, at least 1000 | 0, 1200 | Icarus | RTL | met |
 | sequencer flow: route violations, setup, hold, derate | 0, 0 ns, 0 ns, 5 % | 0, 4.83 ns, 0.12 ns, 5 % | slow, fast | routed | met |
 | DRC, LVS and the layout fault of the column | clean, match, caught | | | drawn | met |
 | the write-path fault (write_wp_tap) | caught | caught | | | met |
 
-The rows at 0.8 V that come from the same checkerboard runs are open with it. Of their four corners that ran
-through, the WWL-to-data gap is 1.31 ns at worst (ss_cold, limit 1 ns) and the wake with CLK high reads 16 of
-16 bits at each, but the unselected-wordline glitch is 91.1 mV at ss_cold against 80 mV (20 to 22 mV at tt,
-ff_hot and sf_cold): that row is missed, and signoff/pending says so. The 91.1 mV is the tail of the read
-row's own wordline, which the measure's window cuts off too early at the slow corner (doc/design-notes.md). doc/datasheet.md is the user guide, with the timing, retention and plots.
+The checkerboard at fs_hot, 0.8 V, which used to stop inside a write, now runs through with the write
+assist's resistor-timed restore stage, and the same stage brought the restore lead at -20 C, 1.2 V above
+1 ns (doc/design-notes.md). doc/datasheet.md is the user guide, with the timing, retention and plots.
 
-The last CI run (clean clone, 8 cores, 2026-12-24, with the model, the sequencer's testbench and flow and all
-four faults) took 76 min of wall time and 502 simulation core-minutes (the sum of the run folders' times,
-tools/runtime.py; the CI log of that run printed 477.5 because the tool then skipped the command benches'
-folders). That is above the 180 core-minutes that a two-core machine needs, and signoff/pending says so.
+The CI run of 2026-12-25 (clean clone, 8 cores, with the model, the sequencer's testbench and flow and all
+four faults) took 69 min of wall time and 467.5 simulation core-minutes (the sum of the run folders' times,
+tools/runtime.py). That is above the 180 core-minutes that a two-core machine needs, and signoff/pending
+says so.
 
 ## Use
 

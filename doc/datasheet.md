@@ -119,7 +119,7 @@ supply that is signed off at every corner.
 The model gives the per-bit failure probability as the chance that a cell's hold margin at the retention
 supply or its write margin at 0.8 V falls below zero, each margin taken as Gaussian with the mean and sigma of
 many cells simulated at the corner: p(V) = Phi(-mu_SNM(V)/sigma_SNM(V)) + Phi(-mu_WM/sigma_WM). At 0.6 V the
-worst of the five corners is 4e-23, at ss, -20 C, where the write margin (174 mV mean, 17.7 mV sigma over 16
+worst of the five corners is 2e-19, at sf, -20 C, where the write margin (216 mV mean, 24.2 mV sigma over 16
 cells) dominates; the hold margin alone stays above 20 sigma at every supply from 0.45 V up. Note that these
 figures extrapolate the Gaussian tails of 16 to 48 simulated cells far beyond what such a sample can show, so
 read them as "no failure expected from mismatch", not as a measured rate.
@@ -129,38 +129,38 @@ For comparison, the 6T array measured in *Memory and Data Communication Link Arc
 0.45 V. Blarik's decoupled read port and collapse write remove the read-disturb and write-ability limits that
 set those rates, which is why its margins stay wide down to 0.45 V.
 
-Source: `signoff sim signoff/blarik.toml model --corner CORNER` at each of the five corners, two samples each,
-2026-12-24 (plots/bit_failure.png is redrawn from the sign-off's own model runs by `make datasheet`).
+Source: the model bench of the CI sign-off of 2026-12-25 at each of the five corners, two samples each
+(plots/bit_failure.png is redrawn from the sign-off's own model runs by `make datasheet`).
 
 ## Results
 
 Every row is judged at the five corners of the locked limits (tt, ss_cold, ff_hot, sf_cold, fs_hot) unless
 it says otherwise. "Extracted" means the drawn column from its extracted netlist with the other cells as
 schematics. Every figure comes from the CI sign-off (`signoff run signoff/blarik.toml` and
-`signoff run signoff/column.toml`, clean clone, 2026-12-24).
+`signoff run signoff/column.toml`, clean clone, 2026-12-25, both SIGNOFF PASS).
 
 | row | limit | worst | at | from | status |
 |---|---|---|---|---|---|
-| checkerboard, 0.8 V, 0.5 us hold at 0.6 V | 512 of 512 bits | 512 at four corners | fs_hot stops early | extracted | open |
+| checkerboard, 0.8 V, 0.5 us hold at 0.6 V | 512 of 512 bits | 512 | every corner | extracted | met |
 | the same march at 1.2 V | 512 of 512 bits | 512 | ff_hot, fs_hot | extracted | met |
 | address-in-data | 256 of 256 bits | 256 | tt | extracted | met |
 | read wordline to Q, 0.8 V | at most 8 ns | 3.91 ns | ss_cold | extracted | met |
 | the same, worst of 20 mismatch samples | at most 8 ns | 4.56 ns | ss_cold | extracted | met |
 | hold SNM at 0.6 V, worst of 50 samples | at least 60 mV | 188.1 mV | sf_cold | schematic | met |
-| write margin at 0.8 V, worst of 50 samples | at least 100 mV | 147.7 mV | ss_cold | schematic | met |
+| write margin at 0.8 V, worst of 50 samples | at least 100 mV | 133.6 mV | ss_cold | schematic | met |
 | retention current, 0.6 V, 27 C | at most 40 nA | 5.79 nA | tt | extracted | met |
 | retention current, 0.6 V | at most 1 uA | 477 nA | ff_hot | extracted | met |
-| write plus read energy, 0.8 V | at most 2 pJ | 1.79 pJ | tt | extracted | met |
+| write plus read energy, 0.8 V | at most 2 pJ | 1.80 pJ | tt | extracted | met |
 | model read access against transistors | at most 15 % | 5.69 % | ss_cold | model and extracted | met |
 | sequencer testbench failures | 0 | 0 of 1200 cycles | Icarus | RTL | met |
 | sequencer flow: route violations, setup, hold, derate | 0, 0 ns, 0 ns, 5 % | 0, 4.83 ns, 0.12 ns, 5 % | slow, fast | routed | met |
 | hold SNM at 0.45 V (stretch) | positive | 181.3 mV | tt | schematic | met |
-| bit-failure probability at 0.6 V (stretch) | at most 1e-6 | 4e-23 | ss_cold | model | met |
-| restore lead at -20 C, 1.2 V | at least 1 ns | 0.77 ns | ff, -20 C | schematic | open |
-| unselected wordline glitch, 0.8 V | at most 80 mV | 91.1 mV (the tail of the read row's own wordline) | ss_cold | extracted | missed |
+| bit-failure probability at 0.6 V (stretch) | at most 1e-6 | 2e-19 | sf_cold | model | met |
+| restore lead at -20 C, 1.2 V | at least 1 ns | 1.24 ns | ff, -20 C | schematic | met |
+| unselected wordline glitch, 0.8 V | at most 80 mV | 23.4 mV | ff_hot | extracted | met |
 
-The project's own rows (orderings, clamps, switch, wake) are in the README's results table. The open rows and
-the reasons they are open are listed in signoff/pending.
+The project's own rows (orderings, clamps, switch, wake) are in the README's results table. Every row is met.
+What is still open (the sign-off's run time and a few points of the architecture) is listed in signoff/pending.
 
 ## Stability and start-up
 

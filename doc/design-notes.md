@@ -293,6 +293,10 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   WWL end at ss -20 C, 0.8 V 7.79 ns (was 8.72). With 10 samples at ss_cold and ff_hot the worst lead is
   1.064 and 1.242 ns, the worst margin 154.7 and 330.5 mV. e_wr_rd_pj at tt 1.799 pJ (was 1.79); the VDDP
   drop at ff_hot 4.965% (was 4.939%), against 5%.
+- Cost, seen in the CI sign-off of 2026-12-25: the worst write margin of the 50 samples at ss_cold fell from
+  147.7 to 133.6 mV (sample 20, which gave 161.7 mV with the old stage). Its WWL now falls 5.6 ns after WWLEN
+  instead of 6.6 ns, and the likely cause is the shorter time that a cell written at a low wordline level has
+  to flip once its supply is back; no run has separated that cause yet. The row's limit is 100 mV.
 
 ## Access energy 3.20 pJ against 2 pJ (2026-12-24)
 - Failed: e_wr_rd_pj = 3.20 pJ at tt once the charge of the sequencer's output buffers on the core's control
@@ -401,6 +405,9 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   CORNER --at vdd=0.8` at tt and ss_cold (2026-12-25) gave every figure as before (64 bits, t_wake 55.90 and
   45.90 ns, wl_wake_mv 14.98 and 7.79, pulse_mv 502.5 and 526.5) in 14.9 and 14.3 min, against 17.3 min for
   the old deck alone at tt and 17.6 to 18.4 min in the CI run.
+- The CI run of 2026-12-25 (clean clone, 8 cores, with these changes and the march at fs_hot, 0.8 V now
+  running through) took 69 min and 467.5 core-minutes: march_cb 213, write_margin 121, wake 67, model 20,
+  march_aid 15.
 - Status: signoff/pending (signoff_time).
 
 ## Routed sequencer: an open output and the hold repair (2026-12-24)

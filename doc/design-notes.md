@@ -297,6 +297,9 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   147.7 to 133.6 mV (sample 20, which gave 161.7 mV with the old stage). Its WWL now falls 5.6 ns after WWLEN
   instead of 6.6 ns, and the likely cause is the shorter time that a cell written at a low wordline level has
   to flip once its supply is back; no run has separated that cause yet. The row's limit is 100 mV.
+- Not run again on the new stage: `make crossings` (doc/crossings.md), `make ret_window` (doc/ret_window.md)
+  and the idle hold (doc/idle_hold.md) are records of the old stage. The sign-off's own rows at -20 C, 1.2 V
+  (restore_lead_cold_high_supply) and every row above ran on the new one.
 
 ## Access energy 3.20 pJ against 2 pJ (2026-12-24)
 - Failed: e_wr_rd_pj = 3.20 pJ at tt once the charge of the sequencer's output buffers on the core's control

@@ -225,6 +225,18 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   wrong (restore_lead_ns 2.093 against 1.986 at a fine step) and saved 11% only, so the deck keeps 0.2 ns.
 - Also found: at tt, 38 steps down, the all-flip write leaves all 16 cells near Q = QB = 0.2 V until WWL falls
   and they settle metastably; the margin is set one step earlier by the one-flip write, so it is unaffected.
+- Attempt (4), 2026-12-25: the search runs 15 transients at ff_hot and its operating points were a third of a
+  sample (`rusage all` on a copy of the CI run's tt sample 1: 10 s of 32 s, about 228 iterations of gmin
+  stepping for each). The deck now gives every node a first guess by .nodeset (each at the rail it rests
+  at, the cells at mid-supply, where the start pull sets them) and lets plain Newton start: about 26
+  iterations an operating point, and 4 of the 52 runs of a corner fall back to gmin stepping. The first
+  step now comes from a least-squares fit of the margin to the supply and ln(t_collapse_ns) over the 260
+  runs of the CI sign-off of 2026-12-25 (2.9 steps rms at 0.8 V; the old guess was 4.4 steps low on
+  average). `signoff sim signoff/blarik.toml write_margin --corner CORNER -j 4`, two corners at a time, at
+  all five corners (2026-12-25): wm_mv the same as in that CI run in all 260 runs; search transients 2668
+  against 1918; 74.2 core-minutes against 123.6. Alone, the nominal sample takes 11.0 s (tt), 15.6 s
+  (ss_cold), 22.1 s (ff_hot), 14.4 s (fs_hot) and 11.2 s (sf_cold). The timing figures moved by at most
+  5e-4 of their value (t_collapse_ns, from a slightly different operating point), flt_rest_mv by 0.8%.
 
 ## Drawn column (2026-12-24)
 - Minimum-area faults (M1.d, M2.d) on PCell pads and single-via pads: pads enlarged. Ground lines on the cells'

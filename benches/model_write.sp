@@ -46,8 +46,19 @@ xcvc vddc 0 cparasitic c=20f
 vstart start 0 0
 vpull pull 0 pwl(0 1m 10p 0)
 
-.option noopiter klu
+.option klu
 .ic v(vddc)={vw} v(xw.pb)={vw} v(xw.done)=0
+
+* First guess of every operating point (each bisection step solves one again): the rail each node rests at
+* before WWLEN rises; the bench adds the cells' own nodes. Plain Newton then converges in a few tens of
+* iterations, where gmin stepping from 0 V took about 250 (plain Newton from 0 V does not converge here).
+.nodeset v(clr)=0 v(d)=0 v(ein_a)=0 v(ein_d)=0 v(fln)={vw} v(flt)=0 v(gf1)=0 v(gf2)=0 v(hflt)=0 v(iso)=0
++ v(wen)=0 v(wp)=0 v(wwlen)=0
+.nodeset v(xae.net2)=0 v(xae.net4)={vw} v(xbd.net1)={vw} v(xbe.net1)={vw} v(xbi.net1)={vw} v(xbw.net1)={vw}
++ v(xde.net1)={vw} v(xde.net2)=0 v(xde.net3)={vw}
+.nodeset v(xw.cb)={vw} v(xw.doneb)={vw} v(xw.fb)={vw} v(xw.isob)={vw} v(xw.n3)={vw} v(xw.n4)=0 v(xw.n5)={vw}
++ v(xw.n6)=0 v(xw.n7)=0 v(xw.n8)=0 v(xw.n9)=0 v(xw.n10)=0 v(xw.p)=0 v(xw.s1)=0 v(xw.s2)=0 v(xw.s3)=0
++ v(xw.s3r)=0 v(xw.tcb)={vw} v(xw.tfb)={vw} v(xw.twb)={vw} v(xw.wb)={vw} v(xw.x)={vw}
 
 .control
 let vd = @vvdd[dc]

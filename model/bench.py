@@ -292,6 +292,10 @@ def run_hold(settings):
 # ---- write margins of a row ----
 
 WRITE_CELLS = 16
+# a write driver's nodes at rest (WEN, CLR and ISO low, D low), for the write deck's first guess
+WDRV_REST = [("db", "{vw}"), ("en", "0"), ("en1", "0"), ("en2", "0"), ("isob", "{vw}"), ("n5", "0"), ("n6", "0"),
+             ("n7", "0"), ("n8", "0"), ("n9", "0"), ("nclr", "{vw}"), ("pd1", "0"), ("pd2", "0"), ("pu1", "{vw}"),
+             ("pu2", "{vw}"), ("wenb", "{vw}")]
 
 
 def run_write(settings):
@@ -317,6 +321,13 @@ def run_write(settings):
             f"xcbb{k} wblb{k} 0 cparasitic c=10f",
             f"bstart{k} 0 xc{k}.q i = v(pull)*(v(start) - v(xc{k}.q))",
         ]
+    # each operating point's first guess, as in benches/write_margin.sp: the rail each node rests at
+    # before WWLEN rises, the write bitlines high, the cells at mid-supply where the start pull sets them
+    for k in range(WRITE_CELLS):
+        lines.append(f".nodeset v(wpn{k})={{vw}} v(gw{k}a)=0 v(gw{k}b)=0 v(wwl{k})=0 v(wbl{k})={{vw}} v(wblb{k})={{vw}}")
+        lines.append(f"+ v(xc{k}.q)={{vw/2}} v(xc{k}.qb)={{vw/2}} v(xc{k}.rs)=0")
+        lines.append(f".nodeset " + " ".join(f"v(xd{k}.{node})={level}" for node, level in WDRV_REST[:8]))
+        lines.append(f"+ " + " ".join(f"v(xd{k}.{node})={level}" for node, level in WDRV_REST[8:]))
     lines.append(".save v(wwl0) " + " ".join(f"v(xc{k}.q) v(xc{k}.qb)" for k in range(WRITE_CELLS)))
     with open(os.path.join(folder, "model_write_cells.spice"), "w") as handle:
         handle.write("\n".join(lines) + "\n")

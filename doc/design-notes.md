@@ -237,6 +237,10 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   against 1918; 74.2 core-minutes against 123.6. Alone, the nominal sample takes 11.0 s (tt), 15.6 s
   (ss_cold), 22.1 s (ff_hot), 14.4 s (fs_hot) and 11.2 s (sf_cold). The timing figures moved by at most
   5e-4 of their value (t_collapse_ns, from a slightly different operating point), flt_rest_mv by 0.8%.
+- The model's write deck (benches/model_write.sp, with its cells' guesses written by model/bench.py) takes the
+  same first guess: its deck took 29 s against 37 s in the CI run at tt, and every figure of the model bench
+  came out the same at tt, ss_cold and ff_hot (`signoff sim signoff/blarik.toml model --corner CORNER`,
+  2026-12-25).
 
 ## Drawn column (2026-12-24)
 - Minimum-area faults (M1.d, M2.d) on PCell pads and single-via pads: pads enlarged. Ground lines on the cells'
@@ -423,6 +427,33 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
 - The CI run of 2026-12-25 (clean clone, 8 cores, with these changes and the march at fs_hot, 0.8 V now
   running through) took 69 min and 467.5 core-minutes: march_cb 213, write_margin 121, wake 67, model 20,
   march_aid 15.
+- Where a march's time goes (a copy of the CI run's march_cb tt folder with `rusage all` and its time points
+  written out, run by hand, 2026-12-25): 1497 s; 10951 accepted and 2921 rejected time points, 57443 Newton
+  iterations (4.1 a point). The 64 access cycles hold 86% of the points (about 160 a write cycle and 130 a
+  read cycle, 11 to 15 in the half nanosecond after each clock or input edge); the 0.5 us hold, at the 1 ns
+  largest step, 828 (7.5%); the parked cycles 713 (6.5%).
+- Tried on the march at tt (same copies, 2026-12-25), each dropped:
+  - `set xtrtol=3`: 1132 s, but wl_glitch_mv 16.83 against 20.68 and wwl_data_gap_ns 4.243 against 4.401;
+    `set xtrtol=2`: 1266 s, wl_glitch_mv 18.19, wwl_data_gap_ns 4.404. The glitch figure rests on the short
+    steps that trtol = 1 takes, so the tolerance stays.
+  - itl4 = 25 and 50 on the first 200 ns: the same 959 accepted and 228 rejected points as itl4 = 10, so no
+    step is rejected for want of Newton iterations; the rejections come from the truncation error.
+  - a 5 ns largest step on the first 200 ns: 6% fewer points; it would move the figures, for at most the
+    hold's 7.5%.
+  - the inputs changed on the clock's falling edge instead of 5 ns before the rising edge, so that their
+    edges share the clock's breakpoints, on the first 200 ns: 917 accepted points against 959 and 1% fewer
+    iterations, so the input edges are not where the time goes.
+- Tried on the wake deck (copies of the CI run's tt, ss_cold and fs_hot folders, 2026-12-25): a 1 ns largest
+  step in place of 0.2 ns took as long (14.3 to 15.3 min, three at a time) and moved pulse_mv (361.634
+  against 361.805 at tt) and wl_wake_mv (2.835 against 2.817 at fs_hot): its steps are set by reltol 1e-4,
+  not by the largest step. Dropped. Gear at its default reltol (1e-3) now runs through at those three corners
+  in about 8.2 min, 1.75 times faster, but wl_wake_mv moves from 3.751 to 3.324 mV at tt (pulse_mv 361.8 to
+  359.7): dropped, the deck keeps reltol 1e-4. ngspice does not take a new `option reltol` on `resume` (a
+  small RC deck: the same 461 points either way), so the tighter tolerance cannot be kept to the power-up
+  alone.
+- Done (2026-12-25): each operating point of the write-margin search and of the model's write deck starts
+  from a rail-level first guess (the note "Write-margin bench: 48 s a sample"); write_margin 74.2
+  core-minutes against 123.6, every margin the same.
 - Status: signoff/pending (signoff_time).
 
 ## Routed sequencer: an open output and the hold repair (2026-12-24)

@@ -70,13 +70,13 @@ Review of the plan
      - only measured nodes saved, every edge set, retention from a settled state; see the run-time notes in
        doc/design-notes.md
      - ``.ci/run`` prints each bench's core-minutes; over budget, listed in signoff/pending (signoff_time)
-     - open: 467.5 core-minutes in the CI run of 2026-12-25 against 180 (signoff/pending signoff_time)
+     - open: 541.3 core-minutes in the last CI run of 2026-12-25 (467.5 in an earlier one) against 180 (signoff/pending signoff_time)
    * - DR-8
      - CI time of the write-margin mismatch runs
      - low
      - bisection by ``alter`` between transient runs, one judged cell a sample
      - write_margin run time in ``.ci/run``; listed in signoff/pending (write_margin_time) while over 10 s
-     - open: 13 to 15 s a sample (signoff/pending write_margin_time)
+     - open: 11 to 22 s a sample alone, the nominal sample at each corner (signoff/pending write_margin_time)
    * - DR-9
      - the model's read access misses 15% at the cold corners
      - medium

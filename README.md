@@ -80,7 +80,7 @@ schematics.
 | hold SNM at 0.6 V, worst of 50 samples | at least 60 mV | 188.1 mV | sf_cold | schematic | met |
 | write margin at 0.8 V, worst of 50 samples | at least 100 mV | 133.6 mV | ss_cold | schematic | met |
 | retention current, 0.6 V, 27 C | at most 40 nA | 5.79 nA | tt | extracted | met |
-| retention current, 0.6 V, every corner | at most 1 uA | 477 nA | ff_hot | extracted | met |
+| retention current, 0.6 V, every corner | at most 1 uA | 479 nA | ff_hot | extracted | met |
 | write plus read energy, 0.8 V | at most 2 pJ | 1.80 pJ | tt | extracted | met |
 | hold SNM at 0.45 V (stretch) | positive | 181.3 mV | tt | schematic | met |
 | unselected wordline glitch, 0.8 V | at most 80 mV | 23.4 mV | ff_hot | extracted | met |
@@ -111,10 +111,12 @@ The checkerboard at fs_hot, 0.8 V, which used to stop inside a write, now runs t
 assist's resistor-timed restore stage, and the same stage brought the restore lead at -20 C, 1.2 V above
 1 ns (doc/design-notes.md). doc/datasheet.md is the user guide, with the timing, retention and plots.
 
-The CI run of 2026-12-25 (clean clone, 8 cores, with the model, the sequencer's testbench and flow and all
-four faults) took 69 min of wall time and 467.5 simulation core-minutes (the sum of the run folders' times,
-tools/runtime.py). That is above the 180 core-minutes that a two-core machine needs, and signoff/pending
-says so.
+The last CI run (2026-12-25, clean clone of e8eebcd, 8 cores, with the model, the sequencer's testbench and
+flow and all four faults) took 80 min of wall time and 541.3 simulation core-minutes (the sum of the run
+folders' times, tools/runtime.py): march_cb 276.6, write_margin 103.9, wake 80.4. An earlier run with the
+same march and wake decks (clean clone of b23c675) took 69 min and 467.5 core-minutes (march_cb 213); each
+march run took about 1.27 times as long this time. Either is above the 180 core-minutes that a two-core
+machine needs, and signoff/pending says so.
 
 ## Use
 

@@ -91,10 +91,10 @@ takes an access, is 36 ns to 56 ns at 0.8 V over the five corners (the wake benc
 | retention parameter | value | condition |
 |---|---|---|
 | retention current | 5.79 nA | tt, 27 C, 0.6 V |
-| retention current | 477 nA | ff, 85 C, 0.6 V (worst corner) |
+| retention current | 479 nA | ff, 85 C, 0.6 V (worst corner) |
 | ISO after RET | 6.9 ns to 16.0 ns | ff 85 C to ss -20 C |
 | ISO after wake | 8.8 ns to 23.9 ns | ff 85 C to ss -20 C |
-| VDDP drop during a row write | 4.94 % | ff, 85 C, 1.2 V (worst) |
+| VDDP drop during a row write | 4.97 % | ff, 85 C, 1.2 V (worst) |
 
 The model gives the retention current against supply and temperature from leakage fits made at the tt
 corner (doc/retention_sweep.md, made by `make retention-sweep` on 2026-12-24). At 0.6 V it runs from 0.60 nA
@@ -149,7 +149,7 @@ schematics. Every figure comes from the CI sign-off (`signoff run signoff/blarik
 | hold SNM at 0.6 V, worst of 50 samples | at least 60 mV | 188.1 mV | sf_cold | schematic | met |
 | write margin at 0.8 V, worst of 50 samples | at least 100 mV | 133.6 mV | ss_cold | schematic | met |
 | retention current, 0.6 V, 27 C | at most 40 nA | 5.79 nA | tt | extracted | met |
-| retention current, 0.6 V | at most 1 uA | 477 nA | ff_hot | extracted | met |
+| retention current, 0.6 V | at most 1 uA | 479 nA | ff_hot | extracted | met |
 | write plus read energy, 0.8 V | at most 2 pJ | 1.80 pJ | tt | extracted | met |
 | model read access against transistors | at most 15 % | 5.69 % | ss_cold | model and extracted | met |
 | sequencer testbench failures | 0 | 0 of 1200 cycles | Icarus | RTL | met |

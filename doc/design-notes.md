@@ -454,6 +454,11 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
 - Done (2026-12-25): each operating point of the write-margin search and of the model's write deck starts
   from a rail-level first guess (the note "Write-margin bench: 48 s a sample"); write_margin 74.2
   core-minutes against 123.6, every margin the same.
+- The CI run of 2026-12-25 on a clean clone of e8eebcd (8 cores, SIGNOFF PASS for both configurations) took
+  80 min and 541.3 core-minutes: march_cb 276.6, write_margin 103.9, wake 80.4, model 20.9, march_aid 19.7.
+  Its march and wake decks were those of the run of b23c675 (467.5 core-minutes), and every march run took
+  about 1.27 times as long (tt 37.6 min against 29.6 in the run of 2daf23d), so the machine ran slower; every
+  row's worst figure came out as before.
 - Status: signoff/pending (signoff_time).
 
 ## Routed sequencer: an open output and the hold repair (2026-12-24)

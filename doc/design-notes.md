@@ -522,3 +522,22 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   restore stage was rebuilt (the note "Restore lead under 1 ns at -20 C, 1.2 V"). The assist stays at rest
   through an idle hold, but the case was not run again on the new stage.
 
+## The clock gate's enable latch can resolve late when ISO falls near CLK's rising edge (2026-12-25, open)
+- Found: the gate's set input is NOR(CLK, ISO), so ISO falling a few hundred picoseconds before CLK rises
+  gives the set-reset latch a pulse too short to set it cleanly.
+- Measured on a hand-run deck of the four gates of cells/blarik.spice alone (CLK, ISO and RET through kit
+  buf_2 cells from 150 ps sources, GCLK loaded by two buf_4 inputs, as the routed sequencer's clock pin, and
+  10 fF; ISO's fall swept against CLK's second rising edge; not a project bench), 2026-12-25:
+  - tt, 27 C, 0.8 V: ISO 400 to 270 ps ahead of CLK's edge: GCLK rises 0.52 to 0.94 ns after CLK; 260 ps or
+    less: the edge is skipped cleanly and GCLK starts at the next edge (the 10 ps between were not swept).
+  - ss, -20 C, 0.8 V: 600 to 440 ps ahead: 0.98 to 2.61 ns late; 438, 436 and 434 ps: 3.02, 3.73 and
+    5.24 ns late (GCLK 5.25 ns wide against a 10 ns high phase); 432 ps: the latch's output crosses half
+    supply only 2.56 ns after CLK and GCLK never reaches it; 430 ps or less: skipped cleanly.
+  - ff, 85 C, 0.8 V: 400 to 200 ps ahead: 0.24 to 0.39 ns late (the sweep stopped at 200 ps).
+- Consequence: within a window of a few picoseconds of ISO's release, the sequencer's flip-flops can see a
+  clock pulse of any width, down to a runt, on the wake edge.
+- Fix planned: take ISO's release through CLK's falling edge (a flip-flop on the always-on supply) before it
+  reaches the gate, so that the latch is set only in the middle of a low phase; it costs up to one cycle of
+  t_wake and changes the top cell, so every whole-circuit run must be made again.
+- Status: signoff/pending (clock_gate_iso_release).
+

@@ -50,8 +50,8 @@ vpull pull 0 pwl(0 1m 10p 0)
 .ic v(vddc)={vw} v(xw.pb)={vw} v(xw.done)=0
 
 * First guess of every operating point (each bisection step solves one again): the rail each node rests at
-* before WWLEN rises; the bench adds the cells' own nodes. Plain Newton then converges in a few tens of
-* iterations, where gmin stepping from 0 V took about 250 (plain Newton from 0 V does not converge here).
+* before WWLEN rises; the bench adds the cells' own nodes. Plain Newton then converges in about 130
+* iterations, where gmin stepping from 0 V took about 300 (plain Newton from 0 V does not converge here).
 .nodeset v(clr)=0 v(d)=0 v(ein_a)=0 v(ein_d)=0 v(fln)={vw} v(flt)=0 v(gf1)=0 v(gf2)=0 v(hflt)=0 v(iso)=0
 + v(wen)=0 v(wp)=0 v(wwlen)=0
 .nodeset v(xae.net2)=0 v(xae.net4)={vw} v(xbd.net1)={vw} v(xbe.net1)={vw} v(xbi.net1)={vw} v(xbw.net1)={vw}

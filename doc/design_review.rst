@@ -70,7 +70,7 @@ Review of the plan
      - only measured nodes saved, every edge set, retention from a settled state; see the run-time notes in
        doc/design-notes.md
      - ``.ci/run`` prints each bench's core-minutes; over budget, listed in signoff/pending (signoff_time)
-     - open: 541.3 core-minutes in the last CI run of 2026-12-25 (467.5 in an earlier one) against 180 (signoff/pending signoff_time)
+     - open: 492.2 core-minutes in the last CI run of 2026-12-25 (467.5 to 541.3 in others) against 180 (signoff/pending signoff_time)
    * - DR-8
      - CI time of the write-margin mismatch runs
      - low

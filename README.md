@@ -111,12 +111,11 @@ The checkerboard at fs_hot, 0.8 V, which used to stop inside a write, now runs t
 assist's resistor-timed restore stage, and the same stage brought the restore lead at -20 C, 1.2 V above
 1 ns (doc/design-notes.md). doc/datasheet.md is the user guide, with the timing, retention and plots.
 
-The last CI run (2026-12-25, clean clone of e8eebcd, 8 cores, with the model, the sequencer's testbench and
-flow and all four faults) took 80 min of wall time and 541.3 simulation core-minutes (the sum of the run
-folders' times, tools/runtime.py): march_cb 276.6, write_margin 103.9, wake 80.4. An earlier run with the
-same march and wake decks (clean clone of b23c675) took 69 min and 467.5 core-minutes (march_cb 213); each
-march run took about 1.27 times as long this time. Either is above the 180 core-minutes that a two-core
-machine needs, and signoff/pending says so.
+The last CI run (2026-12-25, clean clone of 1ae34ed, 8 cores, with the model, the sequencer's testbench and
+flow and all four faults) took 72 min of wall time and 492.2 simulation core-minutes (the sum of the run
+folders' times, tools/runtime.py): march_cb 253.9, write_margin 96.1, wake 66.9. Runs of the same march and
+wake decks took 467.5 (clean clone of b23c675) to 541.3 core-minutes (e8eebcd), as the machine's speed
+varied. Each is above the 180 core-minutes that a two-core machine needs, and signoff/pending says so.
 
 ## Use
 

@@ -459,6 +459,9 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   Its march and wake decks were those of the run of b23c675 (467.5 core-minutes), and every march run took
   about 1.27 times as long (tt 37.6 min against 29.6 in the run of 2daf23d), so the machine ran slower; every
   row's worst figure came out as before.
+- The next CI run (clean clone of 1ae34ed, 2026-12-25, SIGNOFF PASS for both) took 72 min and 492.2
+  core-minutes: march_cb 253.9 (tt 34.2 min), write_margin 96.1, wake 66.9; every row's text in its report
+  is the same as in the run of e8eebcd.
 - Status: signoff/pending (signoff_time).
 
 ## Routed sequencer: an open output and the hold repair (2026-12-24)

@@ -7,7 +7,7 @@ VDD     ?= 0.8
 # ret_window: RET offsets in ns from the rising edge that registers the write, 0.5 ns steps near each edge
 RET_OFFSETS := -2,-1.5,-1,-0.5,0,0.5,1,1.5,2,4,6,8,8.5,9,9.5,10,10.5,11,11.5,12,14,16,18,18.5,19,19.5,20
 
-.PHONY: all rtl seq benches check-benches march test signoff pending ret_window idle_hold crossings layout-rules retention-sweep datasheet clean
+.PHONY: all rtl seq benches check-benches march test signoff pending ret_window ret_edge idle_hold crossings layout-rules retention-sweep datasheet clean
 
 all: rtl seq
 
@@ -68,6 +68,27 @@ ret_window: rtl layout
 	$(PYTHON) tools/sweeps.py ret_window build/ret_window/ss_cold build/ret_window/ff_hot > doc/ret_window.md || st=1; \
 	exit $$st
 
+# RET rising near the rising edge of a write at the top cell (the core as its loads), the sequencer in the kit's
+# cells: at ss_cold, where the race was found and the gate is slowest, 5 ps steps from the edge to 1 ns after it
+# and 50 ps steps over the nanosecond before it; at ff_hot 50 ps steps from 1 ns before to 1 ns after; CLK held
+# high after the edge at every corner; ISO's release moved across a clock period in 1 ns steps at ss_cold (RET's
+# first fall at 0.5 to 19.5 ns); recorded in doc/ret_edge.md, failures too. About 11 core-hours.
+EDGE_OFFSETS := $(shell seq -f %.3f -1 0.05 -0.05 | paste -sd, -),$(shell seq -f %.3f 0 0.005 1 | paste -sd, -)
+EDGE_OFFSETS_FAST := $(shell seq -f %.3f -1 0.05 1 | paste -sd, -)
+ret_edge: seq
+	st=0; \
+	signoff sim $(CONFIG) gate_race --corner ss_cold --at tret=$(EDGE_OFFSETS) --at hold=0 --at twake=2 \
+	  --out build/ret_edge/ss_cold || st=1; \
+	signoff sim $(CONFIG) gate_race --corner ff_hot --at tret=$(EDGE_OFFSETS_FAST) --at hold=0 --at twake=2 \
+	  --out build/ret_edge/ff_hot || st=1; \
+	signoff sim $(CONFIG) gate_race --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at tret=0.3 --at hold=1 --at twake=2 \
+	  --out build/ret_edge/held || st=1; \
+	signoff sim $(CONFIG) gate_race --corner ss_cold --at tret=5 --at hold=0 --at twake=$(shell seq -s, 0.5 1 19.5) \
+	  --out build/ret_edge/release || st=1; \
+	$(PYTHON) tools/sweeps.py ret_edge build/ret_edge/ss_cold build/ret_edge/ff_hot build/ret_edge/held \
+	  build/ret_edge/release > doc/ret_edge.md || st=1; \
+	exit $$st
+
 # an awake idle memory for 20 us at the fast hot corner, clock running and stopped, recorded in doc/idle_hold.md
 idle_hold: rtl layout
 	st=0; \
@@ -76,7 +97,8 @@ idle_hold: rtl layout
 	exit $$st
 
 # each block's shortest bench at the crossings of process, temperature and supply, and of wire
-# capacitance against the transistors (sweeps/crossings.toml), recorded in doc/crossings.md
+# capacitance against the transistors (sweeps/crossings.toml), the clock gate's with CLK running and held
+# high; recorded in doc/crossings.md
 CROSS_BENCHES := write_margin read_access pwrctl
 CROSS_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 crossings: rtl seq layout
@@ -88,8 +110,10 @@ crossings: rtl seq layout
 	  --at temp=-20,85 --at vdd=0.8,1.2 --out build/crossings/process || st=1; \
 	signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --samples 0 \
 	  --corner ss_wire_light,ff_wire_heavy,sf_wire_light,fs_wire_heavy --out build/crossings/wire || st=1; \
+	signoff sim $(CONFIG) gate_race --corner $(CROSS_CORNERS) --at tret=0.3 --at hold=0,1 --at twake=2 \
+	  --at temp=-20,85 --at vdd=0.8,1.2 --out build/crossings/gate || st=1; \
 	$(PYTHON) tools/sweeps.py crossings build/crossings/hold build/crossings/process build/crossings/wire \
-	  > doc/crossings.md || st=1; \
+	  build/crossings/gate > doc/crossings.md || st=1; \
 	exit $$st
 
 clean:

@@ -1,28 +1,30 @@
 * Blarik pwrctl: entry, wake, switch drop and retention currents
 
-* supplies: access level, retention at vret from 80 ns to 240 ns
-VDD vdd 0 pwl(0 {vdd} 70n {vdd} 80n {vret} 240n {vret} 250n {vdd})
+* supplies: access level, retention at vret from 140 ns to 340 ns
+VDD vdd 0 pwl(0 {vdd} 130n {vdd} 140n {vret} 340n {vret} 350n {vdd})
 
 * RET from the pin driver on VDD: a 5 ns pulse, shorter than the entry delay at every corner,
-* then retention from 32 ns to 260 ns; the high level follows VDD
-VRET ret_s 0 pwl(0 0 1n 0 1.15n {vdd} 6n {vdd} 6.15n 0 32n 0 32.15n {vdd} 70n {vdd} 80n {vret} 240n {vret} 250n {vdd} 260n {vdd} 260.15n 0)
+* then retention from 32 ns to 360 ns; the high level follows VDD
+VRET ret_s 0 pwl(0 0 1n 0 1.15n {vdd} 6n {vdd} 6.15n 0 32n 0 32.15n {vdd} 130n {vdd} 140n {vret} 340n {vret} 350n {vdd} 360n {vdd} 360.15n 0)
 xbr ret ret_s vdd 0 sg13g2_buf_1
 
 * controller under test
 xdut ret iso vddp vdd 0 pwrctl
 xciso iso 0 cparasitic c=200f
 
-* drain VDDP from 90 ns to 140 ns, as a long hold would, so that the wake starts from 0 V
-VBLEED bleed 0 pwl(0 0 90n 0 90.15n {vdd} 140n {vdd} 140.15n 0)
+* drain VDDP from 150 ns to 200 ns, as a long hold would, so that the wake starts from 0 V
+VBLEED bleed 0 pwl(0 0 150n 0 150.15n {vdd} 200n {vdd} 200.15n 0)
 XBLEED vddp bleed 0 0 sg13_lv_nmos w=10u l=0.13u ng=1
 
-* a second controller for the currents, in retention from the start with VDDP held at 0 V
+* a second controller for the currents, in retention at vret from the start with VDDP held at 0 V
 * The source on VDDP carries the switch current at its worst and the one on VDD the controller
 * current plus that. The first controller's decoupling would add its own charge to either
-* while its VDDP decays.
-VRETH reth_s 0 pwl(0 {vdd} 70n {vdd} 80n {vret} 240n {vret} 250n {vdd})
-xbh reth reth_s vdd 0 sg13g2_buf_1
-VHVDD vdd vdd_hold 0
+* while its VDDP decays. Its supply stays at vret: after a fall from the access level the entry
+* delay's nodes follow VDD down through their long PMOS for microseconds at ss -20 C.
+VHOLD vdd_src 0 {vret}
+VRETH reth_s 0 {vret}
+xbh reth reth_s vdd_src 0 sg13g2_buf_1
+VHVDD vdd_src vdd_hold 0
 VHVDDP vddp_hold 0 0
 xhold reth isoh vddp_hold vdd_hold 0 pwrctl
 xcisoh isoh 0 cparasitic c=200f
@@ -170,7 +172,7 @@ xcbb15 wblb15 0 cparasitic c=10f
 .save v(vdd) v(ret) v(iso) v(vddp) v(xdut.sleep) i(VHVDD) i(VHVDDP)
 
 .control
-let tstop = 300n
+let tstop = 400n
 let done = 0
 let vd = 0
 let hv = 0
@@ -192,7 +194,7 @@ let i_vddp_early = 1
 
 * step at most 50 ps: at 0.5 ns the drop read 15% low at ff 85 C, and one step across the ISO
 * edge left the assist's pulse latch set in the solution
-tran 0.05n 300n 0 0.05n
+tran 0.05n 400n 0 0.05n
 let tlast = time[length(time) - 1]
 let done = tlast ge (tstop - 0.1n)
 echo "# transient ended at $&tlast s"
@@ -218,15 +220,15 @@ let drop = v(vdd) - v(vddp)
 meas tran drop_max max drop from=7n to=31n
 
 * retention at vret: two windows, the later one is reported
-meas tran i_vdd_early avg i(VHVDD) from=150n to=190n
-meas tran i_vddp_early avg i(VHVDDP) from=150n to=190n
-meas tran i_vdd_hold avg i(VHVDD) from=195n to=235n
-meas tran i_vddp_hold avg i(VHVDDP) from=195n to=235n
+meas tran i_vdd_early avg i(VHVDD) from=210n to=250n
+meas tran i_vddp_early avg i(VHVDDP) from=210n to=250n
+meas tran i_vdd_hold avg i(VHVDD) from=295n to=335n
+meas tran i_vddp_hold avg i(VHVDDP) from=295n to=335n
 
-* wake: RET down at 260 ns, VDDP good, ISO down
-meas tran t_ret_down when v(ret)=$&hv fall=1 td=255n
-meas tran t_good when v(vddp)=$&v90 rise=1 td=255n
-meas tran t_iso_down when v(iso)=$&hv fall=1 td=255n
+* wake: RET down at 360 ns, VDDP good, ISO down
+meas tran t_ret_down when v(ret)=$&hv fall=1 td=355n
+meas tran t_good when v(vddp)=$&v90 rise=1 td=355n
+meas tran t_iso_down when v(iso)=$&hv fall=1 td=355n
 if t_iso_down gt 0
   meas tran vddp_wake find v(vddp) at=$&t_iso_down
 end
@@ -269,7 +271,7 @@ if done
     let i_aon_na = 1e9*(i_vdd_hold - i_vddp_hold)
     let i_switch_early_na = 1e9*i_vddp_early
     let i_aon_early_na = 1e9*(i_vdd_early - i_vddp_early)
-    echo "# currents 150 to 190 ns: switch $&i_switch_early_na nA, controller $&i_aon_early_na nA"
+    echo "# currents 210 to 250 ns: switch $&i_switch_early_na nA, controller $&i_aon_early_na nA"
     if abs(i_switch_off_na - i_switch_early_na) le (0.1*abs(i_switch_off_na) + 1e-3)
       echo i_switch_off_na = $&i_switch_off_na
     end

@@ -147,6 +147,13 @@ xl15 0 0 vdd wwl10 rwl10 vddc10 vdd 0 bitcell
 .ic v(xl14.q)={vdd} v(xl14.qb)=0 v(xl15.q)={vdd} v(xl15.qb)=0
 * both latches start with Q low
 .ic v(xa.xrd_qb)={vdd} v(qa)=0 v(xb.xrd_qb)={vdd} v(qb)=0
+* the controller starts awake, in its state with RET low: entry delay clear, wake delay run out, latch
+* reset, switch on; without these the operating point ran to NaN at sf_cold and on some draws. They only
+* start it: a controller that went to ISO high would clamp RWL10 and no time would be printed. Its own
+* start from 0 V and its wake are judged by the wake and march benches.
+.ic v(iso)=0 v(vddp)={vdd} v(xpc.retn)={vdd} v(xpc.entry1)=0 v(xpc.entry1n)={vdd} v(xpc.entry2)=0 v(xpc.entry2n)={vdd} v(xpc.entry3)=0 v(xpc.setn)={vdd}
+.ic v(xpc.nogood)=0 v(xpc.wake1)={vdd} v(xpc.wake1n)=0 v(xpc.wake2)={vdd} v(xpc.wake2n)=0 v(xpc.wake3)={vdd} v(xpc.resetn)=0
+.ic v(xpc.state)=0 v(xpc.staten)={vdd} v(xpc.sleepn)={vdd} v(xpc.sleep)=0
 
 .save v(vdd) v(rwle_s) v(rwl10) v(qa) v(qb) v(len) v(ret) v(xa.rbl) v(xa.xrd_pcg)
 

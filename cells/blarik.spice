@@ -1,19 +1,17 @@
 * Blarik top
 .subckt blarik CLK RET WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RDY VDD VSS
 
+* clock gate and retention request, always on: GCLK gives whole pulses or none, REQ holds RET until ISO
+XCG CLK RET ISO GCLK REQ VDD VSS clkgate
+
 * retention controller and switch, always on
-XPC RET ISO VDDP VDD VSS pwrctl
+XPC REQ ISO VDDP VDD VSS pwrctl
 XIB ISOB ISO VDD VSS sg13g2_inv_2
 
-* RET into the core, always on: the read peripheries, the decoder and their wiring (about 300 fF) hang
-* here, not on the pin, which keeps the pin's edge sharp for the clock gate and the controller
-XRB RETI RET VDD VSS sg13g2_buf_4
-
-* clock gate, always on: enabled only once CLK is low with ISO low, stopped at once by RET
-XG1 s    CLK ISO VDD VSS sg13g2_nor2_1
-XG2 en   RET enb VDD VSS sg13g2_nor2_1
-XG3 enb  s   en  VDD VSS sg13g2_nor2_1
-XG4 GCLK CLK en  VDD VSS sg13g2_and2_1
+* The core's RET follows ISO, so a read registered before RET completes: until ISO rises its wordline
+* and sense run as in any cycle. The read peripheries, the decoder and their wiring (about 300 fF)
+* hang on this buffer.
+XRB RETI ISO VDD VSS sg13g2_buf_4
 
 * sequencer on VDDP, reset by ISO: the kit's cells (build/seq/seq_gates.spice) or the RTL under d_cosim (rtl/seq_cosim.spice)
 XSEQ GCLK ISO WE RE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 pre_n_s rwlen_s wwlen_s wen_s len_s aq0_s aq1_s aq2_s aq3_s dq0_s dq1_s dq2_s dq3_s dq4_s dq5_s dq6_s dq7_s dq8_s dq9_s dq10_s dq11_s dq12_s dq13_s dq14_s dq15_s rdy_s VDDP VSS seq

@@ -8,12 +8,13 @@ XNI1 retn RET VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ---- entry delay, RET rising to setn falling
 * Each stage charges its node through a long PMOS into an NMOS gate, as the write assist does,
-* and clears it at once, so a RET pulse shorter than the delay never reaches the latch. The
-* gate takes charge only above its threshold, which holds the delay at ff 85 C to about half
-* of that at ss -20 C. The nodes stay high in retention, where such a gate leaks about
-* 6 pA/um2 at 27 C: hence the small gate and the 0.6u charging PMOS.
-* charge: 0.15u/0.6u, about 3.9 ns a stage at ss -20 C 0.8 V
-XE1p entry1 retn VDD VDD sg13_lv_pmos w=0.15u l=0.6u ng=1
+* and clears it at once. The gate takes charge only above its threshold, so the delay is
+* shortest cold at 1.2 V. It must outlast a read registered just before RET, whose word is
+* sampled 22 ns after its edge: 28 ns at ff -20 C 1.2 V, 76 ns at ss -20 C 0.8 V, 96 ns at
+* ss 85 C 0.8 V. The nodes stay high in retention, where such a gate leaks about 6 pA/um2 at
+* 27 C: hence the small gate. RET here is the clock gate's REQ, held until ISO has risen.
+* charge: 0.15u/4.5u, about 24 ns a stage at ss -20 C 0.8 V
+XE1p entry1 retn VDD VDD sg13_lv_pmos w=0.15u l=4.5u ng=1
 * clear: 0.3u, well under 1 ns
 XE1n entry1 retn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * timing gate: 2.4 um2
@@ -21,20 +22,27 @@ XE1c VSS entry1 VSS VSS sg13_lv_nmos w=2u l=1.2u ng=1
 * sense, trips high: PMOS 0.5u/0.3u against 0.15u/0.6u; the PMOS is off in retention
 XE1sp entry1n entry1 VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
 XE1sn entry1n entry1 VSS VSS sg13_lv_nmos w=0.15u l=0.6u ng=1
+* Once the sense starts to fall, this PMOS lifts the node at about 20 times the charging current,
+* so the sense snaps instead of following the node through its gain region for nanoseconds; the
+* clear NMOS overpowers it. Such a slow edge let the whole-circuit transient jump to a wrong state
+* or stop as ISO rose.
+XE1f entry1 entry1n VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * stage 2, as stage 1
-XE2p entry2 entry1n VDD VDD sg13_lv_pmos w=0.15u l=0.6u ng=1
+XE2p entry2 entry1n VDD VDD sg13_lv_pmos w=0.15u l=4.5u ng=1
 XE2n entry2 entry1n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XE2c VSS entry2 VSS VSS sg13_lv_nmos w=2u l=1.2u ng=1
 XE2sp entry2n entry2 VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
 XE2sn entry2n entry2 VSS VSS sg13_lv_nmos w=0.15u l=0.6u ng=1
+XE2f entry2 entry2n VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * stage 3, as stage 1
-XE3p entry3 entry2n VDD VDD sg13_lv_pmos w=0.15u l=0.6u ng=1
+XE3p entry3 entry2n VDD VDD sg13_lv_pmos w=0.15u l=4.5u ng=1
 XE3n entry3 entry2n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XE3c VSS entry3 VSS VSS sg13_lv_nmos w=2u l=1.2u ng=1
 XE3sp setn entry3 VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
 XE3sn setn entry3 VSS VSS sg13_lv_nmos w=0.15u l=0.6u ng=1
+XE3f entry3 setn VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * ---- VDDP detector, nogood = NOR2(RET, VDDP)
 * VDDP sits at an intermediate level through retention: RET cuts the PMOS path there, which

@@ -62,8 +62,9 @@ Review of the plan
      - RET during a write's float leaves the row neither old nor new
      - high
      - a started pulse completes; the assist and the write drivers are blocked by ISO, not RET (R3-2)
-     - ``make ret_window`` (doc/ret_window.md)
-     - fixed; 50 of 54 positions held, 4 gave no value (timestep stops, doc/ret_window.md)
+     - ``make ret_window`` (doc/ret_window.md); rows ret_edge_write, ret_edge_kept
+     - fixed; doc/ret_window.md (50 of 54 positions held, 4 gave no value) was made on the circuit of
+       2026-12-24 and not run again with the clock gate of R4-1; the rows are met at ss_cold and ff_hot
    * - DR-7
      - CI time of the whole-circuit runs
      - low
@@ -102,7 +103,7 @@ Review against the specification
    * - R2-1
      - RET released while CLK is high: the sequencer sees an extra edge and a parked write overwrites row 0
      - high
-     - the clock gate's enable latch is set only while CLK is low with ISO low; the first edge after wake
+     - the clock gate is re-armed only at a falling edge of CLK after ISO falls; the first edge after wake
        takes no access
      - march_cb ``wake_bits`` (row wake_clock_high), march_aid ``wake_bits`` (row wake_clock_low), wake
        bench (row wake_from_off)
@@ -148,14 +149,14 @@ Review of the first circuit
      - RET during a write pulse: the drivers went hi-Z at RET while the pulse ran on
      - high
      - the write drivers and the assist are blocked by ISO, which rises after the longest write
-     - ``make ret_window``
-     - fixed (doc/ret_window.md)
+     - ``make ret_window``; rows ret_edge_write, ret_edge_kept
+     - fixed; doc/ret_window.md predates the clock gate of R4-1 (as DR-6)
    * - R3-3
      - a write registered just before RET was dropped
      - high
-     - RET stops the gated clock at once, so the registered write runs its clock-low half and completes
-     - ``make ret_window``
-     - fixed (doc/ret_window.md)
+     - the clock gate ends the pulse whole, so the registered write runs its clock-low half and completes
+     - rows ret_edge_write, ret_edge_kept; ``make ret_edge``; ``make ret_window``
+     - fixed; doc/ret_window.md predates the clock gate of R4-1 (as DR-6)
    * - R3-4
      - the retention budget left out the always-on logic
      - medium
@@ -180,5 +181,25 @@ Review of the first circuit
      - medium
      - the end time is taken before ``linearize`` and kept; the stop at fs_hot is mended at its cause
      - tests/test_march_guard.py (a deck stopped on purpose prints no figure); march_cb at fs_hot, 0.8 V
-     - fixed; march_cb at fs_hot, 0.8 V runs through since the write assist's restore stage was rebuilt; the
-       cause of the stop is not known (doc/design-notes.md)
+     - fixed; march_cb at fs_hot runs through at 0.8 V and 1.2 V, with no step over 0.2 ns through the
+       retention entry and each write's assist; the cause of the stop is not known (doc/design-notes.md)
+
+Review of the whole circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 24 20 19
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R4-1 to R4-3
+     - RET after an edge cut GCLK to a runt; short RET pulses read wrong words
+     - high
+     - arbitrated clock gate; RET held until ISO; core RET from ISO
+     - rows ret_pulse_*, ret_edge_*; ``make ret_edge``
+     - fixed (CI of c095b02)

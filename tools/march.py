@@ -9,6 +9,7 @@ TR = 0.15      # input edges, ns
 SETUP = 5.0    # inputs change this long before the edge that takes them, ns
 N = 16         # rows and bits
 PARK = 6       # edges after RET falls before the first access: ISO's release, the wake edge and margin
+FINE = 0.2     # largest step through a retention entry and a write's assist, ns
 
 HEAD = [
     '.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',
@@ -28,14 +29,14 @@ SEQ = {
     ],
     "gates": ['.include "$ROOT/build/seq/seq_gates.spice"'],
 }
-SEQ["gates_wake"] = SEQ["gates"]
+SEQ["gates_gear"] = SEQ["gates"]
 
 # solver settings: plain Newton from zero sends the PSP models to NaN on some draws, so the operating point
 # starts with gmin stepping; the plain trapezoidal rule (the damped one, xmu 0.45, stopped at four corners of
 # the checkerboard); the gate netlist powering up from 0 V needs gear, and at reltol 1e-3 it stopped with
 # "timestep too small" at tt (reltol 1e-4 ran through)
 OPTIONS = {"rtl": ".options klu bypass=1 noopiter", "gates": ".options klu bypass=1 noopiter",
-           "gates_wake": ".options klu bypass=1 method=gear reltol=1e-4"}
+           "gates_gear": ".options klu bypass=1 method=gear reltol=1e-4"}
 
 
 def cb(row, inverse=False):
@@ -89,6 +90,7 @@ class March:
         self.windows = []             # retention: (name, from, to) ns of the current averages
         self.level = "vdd"            # the sources' high level: a parameter of the run
         self.seq = "rtl"              # the sequencer's form in this deck
+        self.fine = []                # (from, to) ns taken in steps of at most FINE ns
 
     def edge(self, n):
         return T0 + n * T
@@ -142,7 +144,13 @@ class March:
             if idle and idle[0] <= rise <= idle[1]:
                 high = "clock"
             points += [(rise - TR / 2, 0), (rise + TR / 2, high), (fall - TR / 2, high), (fall + TR / 2, 0)]
-        body = " ".join(f"{t:.3f}n {{{v}*{self.level}}}" for t, v in points)
+        held = getattr(self, "held_from", None)
+        if held is None:
+            body = " ".join(f"{t:.3f}n {{{v}*{self.level}}}" for t, v in points)
+        else:
+            # with hold = 1 every point from the falling edge at `held` on moves 1 us later: CLK stays high
+            body = " ".join(f"{{{t:.3f}e-9 + hold * 1e-6}} {{{v}*{self.level}}}" if t > held - TR
+                            else f"{t:.3f}n {{{v}*{self.level}}}" for t, v in points)
         return f"VCLK CLK_s 0 PWL({body})"
 
     def supplies(self, w):
@@ -167,7 +175,9 @@ class March:
         inputs = self.input_values()
         w("* inputs: 150 ps sources into kit buffers on VIO")
         w(self.clock(tend))
-        if getattr(self, "ret_param", None) is not None:
+        if getattr(self, "ret_line", None) is not None:
+            w(self.ret_line)
+        elif getattr(self, "ret_param", None) is not None:
             t = self.ret_param
             w(f"VRET RET_s 0 PWL(0 {{{self.level}}} 2n {{{self.level}}} 2.15n 0 {{{t:.3f}e-9 + tret * 1e-9}} 0 "
               f"{{{t + TR:.3f}e-9 + tret * 1e-9}} {{{self.level}}})")
@@ -291,7 +301,26 @@ class March:
         bitlines(w)
         if vddp is not None:
             w(vddp)
+        self.fine_steps(w)
         return lines, w
+
+    def fine_steps(self, w):
+        """A corner every FINE ns on an unloaded source: the transient takes no longer step in those windows.
+        With 1 ns steps the whole circuit stopped or jumped to a wrong state as the controller's entry delay
+        ended, and stopped early in the clock-low half of a write, where the write assist's latch flips
+        (doc/design-notes.md, RET against the access in flight); the rest keeps the deck's own step."""
+        if not self.fine:
+            return
+        points = []
+        for a, b in sorted(self.fine):
+            if points and a <= points[-1]:
+                raise SystemExit(f"{self.name}: fine windows overlap at {a} ns")
+            n = int(round((b - a) / FINE))
+            points += [a + FINE * i for i in range(n + 1)]
+        w(f"* no step over {FINE} ns in " + ", ".join(f"{a:.1f} to {b:.1f}" for a, b in sorted(self.fine)) + " ns")
+        body = " ".join(f"{t:.3f}n {i % 2}" for i, t in enumerate(points))
+        w(f"Vfine fine 0 PWL({body})")
+        w("Rfine fine 0 1meg")
 
     def text(self):
         tend = self.tend if self.tend is not None else self.edge(len(self.cycles)) + 5.0
@@ -330,7 +359,9 @@ def march_cb():
     # retention with the clock low and stopped: VDD to vret, 0.5 us, back to vdd
     t_ret = m.edge(len(m.cycles) - 1) + 15.0
     m.ret += [(t_ret, 0), (t_ret + TR, 1)]
-    t1 = t_ret + 40.0
+    t1 = t_ret + 100.0
+    # the entry delay ends 28 to 96 ns after RET; the switch opens and VDD falls by t1 + 50
+    m.fine = [(t_ret, t1 + 60.0)]
     m.vdd = [(0.0, "vdd"), (t1, "vdd"), (t1 + 50.0, "vret"), (t1 + 550.0, "vret"), (t1 + 600.0, "vdd")]
     t_back = t1 + 620.0
     m.clk_gaps = [(t_ret, t_back)]
@@ -349,6 +380,8 @@ def march_cb():
     for r in range(N):
         m.read(r, cb(r, inverse=True))
     m.add()
+    # the first 6 ns of each write's clock-low half, where the write assist's done latch flips
+    m.fine += [(m.edge(n) + T / 2 - 0.5, m.edge(n) + T / 2 + 6.1) for n, _, _ in m.writes]
     return m
 
 
@@ -535,7 +568,7 @@ def wake():
     m = Wake("wake", "wake: two memories woken from 0 V on the switched domain, with the clock high and low, "
              "inputs parked on a write of 0x0000 to row 0, then rows 0 and 15 read (64 bits)", words)
     m.wakes = (14.0, 24.0)
-    m.seq = "gates_wake"
+    m.seq = "gates_gear"
     # park until the fourth edge only: both memories take their first access at the fourth edge (70 ns) at
     # every corner, and each idle cycle costs as much simulation time as the power-up
     m.park(PARK - 2)
@@ -601,6 +634,247 @@ def ret_window():
     m.add()
     m.ret_param = m.edge(PARK + 1)
     m.tend = m.ret_param + 85.0
+    # RET rises at tret from -1.5 to 20 ns after the edge; the entry delay ends before tend
+    m.fine = [(m.ret_param - 2.0, m.tend)]
+    return m
+
+
+class RetEdge(March):
+    """RET just after the rising edge of an access, with the sequencer in the kit's cells: a read whose edge RET
+    follows by 1 ns for a pulse of tpulse ns, or a write whose edge RET follows by tret ns."""
+
+    def text(self):
+        tend = self.tend
+        lines, w = self.open_deck(tend, f".ic v(x1.vddp)={{{self.level}}}")
+        saves = [cell(r, b, "q") for r in range(N) for b in range(N)] + [f"q{i}" for i in range(N)]
+        saves += ["rdy", "x1.iso"]
+        w(".save " + " ".join(f"v({n})" for n in saves))
+        w(OPTIONS[self.seq])
+        w(".control")
+        guard_before(w)
+        w("* no step over 0.2 ns: with 1 ns the run stopped (timestep too small) as ISO rose at tt and ff_hot")
+        w(f"tran 0.1n {tend:.3f}n 0 0.2n")
+        guard_after(w, tend)
+        w("let vh = @vsupref[dc] / 2")
+        w(f"let iso_peak_pct = vecmax(v(x1.iso) * (time gt {self.ret_at:.3f}e-9)) / @vsupref[dc] * 100")
+        if self.case == "read":
+            state_checks(w, range(N), self.start, "kept_bits")
+            w("let n = length(time) - 1")
+            w("let rdy_end = v(rdy)[n] gt vh")
+            self.read_sample(w)
+            figures = ("read_bits", "read_rdy", "kept_bits", "rdy_end", "iso_peak_pct")
+        else:
+            kept = [r for r in range(N) if r != self.row]
+            state_checks(w, kept, self.start, "kept_bits")
+            new = list(self.start)
+            new[self.row] = self.word
+            state_checks(w, [self.row], new, "write_bits")
+            state_checks(w, [self.row], self.start, "old_bits")
+            figures = ("write_bits", "old_bits", "kept_bits", "iso_peak_pct")
+        w("if done")
+        for name in figures:
+            w(f"  echo {name} = $&{name}")
+        w("end")
+        w(".endc")
+        w(".end")
+        return "\n".join(lines) + "\n"
+
+
+    def read_sample(self, w):
+        """Q and RDY at the sample time: bits of the expected word, and RDY high."""
+        w("let read_bits = 0")
+        for b in range(N):
+            compare = "gt" if (self.word >> b) & 1 else "lt"
+            w("let qs = -1")
+            w(f"meas tran qs find v(q{b}) at={self.sample:.3f}n")
+            w(f"let read_bits = read_bits + (qs {compare} vh) * (qs ge 0)")
+        w("let rs = -1")
+        w(f"meas tran rs find v(rdy) at={self.sample:.3f}n")
+        w("let read_rdy = rs gt vh")
+
+
+def edge_words():
+    """Start words: each row its own, and rows 5 and 6 complementary with no row all zero."""
+    words = [0x5A5A ^ (r * 0x1111) for r in range(N)]
+    words[4], words[5], words[6], words[7] = 0x4444, 0xC3A5, 0x3C5A, 0x7777
+    return words
+
+
+def ret_read():
+    words = edge_words()
+    m = RetEdge("ret_read", "ret_read: a read of row 5, then a read of row 6 whose rising edge RET follows by 1 ns "
+                "for tpulse ns; row 6's word on Q 2 ns after the next rising edge", words)
+    m.case = "read"
+    m.seq = "gates_gear"
+    m.park(3)
+    m.read(5, words[5])
+    m.read(6, words[6])
+    edge = m.edge(len(m.cycles) - 1)
+    m.ret_line = (f"VRET RET_s 0 PWL(0 {{vdd}} 2n {{vdd}} 2.15n 0 {edge + 1.0:.3f}n 0 {edge + 1.15:.3f}n {{vdd}} "
+                  f"{{{edge + 1.15:.3f}e-9 + tpulse * 1e-9}} {{vdd}} {{{edge + 1.3:.3f}e-9 + tpulse * 1e-9}} 0)")
+    m.word = words[6]
+    m.ret_at = edge + 1.0
+    m.sample = edge + T + 2.0
+    m.park(3)
+    m.tend = edge + 95.0
+    return m
+
+
+def ret_write():
+    words = edge_words()
+    m = RetEdge("ret_write", "ret_write: RET rises tret ns after the rising edge that registers a write of 0xEDCB to "
+                "row 5; the next edge offers a write of row 6", words)
+    m.case = "write"
+    m.seq = "gates_gear"
+    m.row, m.word = 5, 0xEDCB
+    m.park(3)
+    m.write(m.row, m.word)
+    edge = m.edge(len(m.cycles) - 1)
+    m.write(6, words[6] ^ 0xFFFF)
+    m.add()
+    m.ret_at = edge
+    m.ret_line = (f"VRET RET_s 0 PWL(0 {{vdd}} 2n {{vdd}} 2.15n 0 {{{edge:.3f}e-9 + tret * 1e-9}} 0 "
+                  f"{{{edge + 0.15:.3f}e-9 + tret * 1e-9}} {{vdd}})")
+    m.tend = edge + 2 * T + 2.0
+    return m
+
+
+class GateRace(March):
+    """The top cell with its core replaced by the core's input loads: RET rises tret ns after the rising edge of a
+    write, and the sequencer in the kit's cells either takes the write whole or not at all. With hold = 1 CLK
+    stays high from that edge on, and the gated pulse lasts tmin. RET first falls at twake ns, which sets where
+    ISO's release falls against CLK."""
+
+    LOADS = {"AQ": "20f", "D": "10f", "RWLEN": "20f", "WWLEN": "20f", "WEN": "100f", "PRE_N": "100f",
+             "LEN": "100f", "RET": "300f", "ISO": "250f"}
+
+    def core_loads(self, w):
+        pins = ([f"AQ{i}" for i in range(4)] + [f"D{i}" for i in range(N)] + [f"Q{i}" for i in range(N)]
+                + ["RWLEN", "WWLEN", "WEN", "PRE_N", "LEN", "RET", "ISO", "VDDP", "VDD", "VSS"])
+        w("* the core as its input loads (estimated); its read latches hold Q low")
+        w(".subckt core " + " ".join(pins))
+        for pin in pins:
+            if pin.startswith("Q"):
+                w(f"R{pin} {pin} VSS 100k")
+                continue
+            load = self.LOADS.get(pin.rstrip("0123456789")) if pin not in ("VDDP", "VDD", "VSS") else None
+            if load:
+                w(f"XC{pin} {pin} VSS cparasitic c={load}")
+        w(".ends core")
+
+    def text(self):
+        tend = self.tend
+        lines = [f"* {self.title}", "* Generated by tools/march.py (make benches); not hand-written."]
+        w = lines.append
+        lines += [HEAD[0], HEAD[3]] + SEQ[self.seq]
+        self.core_loads(w)
+        self.supplies(w)
+        self.stimulus(w, tend)
+        w("* twake as a number for the measures (read as @vtwake[dc])")
+        w("Vtwake twake_node 0 {twake}")
+        w("Rtwake twake_node 0 1meg")
+        w(f".ic v(x1.vddp)={{{self.level}}}")
+        saves = ["clk", "x1.gclk", "x1.wwlen"] + [f"x1.aq{i}" for i in range(4)] + [f"x1.dq{i}" for i in range(N)]
+        w(".save " + " ".join(f"v({n})" for n in saves))
+        w(OPTIONS[self.seq])
+        w(".control")
+        guard_before(w)
+        w(f"tran 0.01n {tend:.3f}n 0 0.2n")
+        guard_after(w, tend)
+        self.measure(w)
+        w(".endc")
+        w(".end")
+        return "\n".join(lines) + "\n"
+
+    def measure(self, w):
+        """The first gated pulse after the wake, the gated pulse at the write's edge, any pulse after it, and the
+        row and word the sequencer holds."""
+        tend = self.tend
+        w("let vh = @vsupref[dc] / 2")
+        w("* the first gated pulse after RET falls: its width and how late it rises after its CLK edge")
+        w("let twake_s = @vtwake[dc] * 1e-9")
+        w("let twk = -1")
+        w("let twkf = -1")
+        w("let wake_width_ns = -1")
+        w("let wake_late_ns = -1")
+        w("meas tran twk when v(x1.gclk)=$&vh rise=1 td=$&twake_s")
+        w("if twk gt 0")
+        w("  meas tran twkf when v(x1.gclk)=$&vh fall=1 td=$&twk")
+        w("  let tck0 = twk - 5e-9")
+        w("  meas tran tck when v(clk)=$&vh rise=1 td=$&tck0")
+        w("  let wake_late_ns = (twk - tck) * 1e9")
+        w("  if twkf gt twk")
+        w("    let wake_width_ns = (twkf - twk) * 1e9")
+        w("  end")
+        w("end")
+        e = self.edge(self.at)
+        w("* the gated pulse of the write's edge: its width and how late it rises")
+        w(f"meas tran tclk when v(clk)=$&vh rise=1 td={e - 1.0:.3f}n")
+        w("let tgr = -1")
+        w("let tgf = -1")
+        w(f"meas tran tgr when v(x1.gclk)=$&vh rise=1 td={e - 1.0:.3f}n")
+        w(f"meas tran tgf when v(x1.gclk)=$&vh fall=1 td={e - 1.0:.3f}n")
+        w("let gclk_late_ns = 0")
+        w("let gclk_width_ns = 0")
+        w(f"let ta = {e - 0.5:.3f}e-9")
+        w(f"if (tgr gt 0) & (tgr lt {e + 5.0:.3f}e-9)")
+        w("  let gclk_late_ns = (tgr - tclk) * 1e9")
+        w("  let gclk_width_ns = -1")
+        w(f"  let ta = {tend - 1.0:.3f}e-9")
+        w("  if tgf gt tgr")
+        w("    let gclk_width_ns = (tgf - tgr) * 1e9")
+        w("    let ta = tgf + 1e-9")
+        w("  end")
+        w("end")
+        w("* no gated pulse after it: the next edge is not taken")
+        w(f"meas tran gclk_after max v(x1.gclk) from=$&ta to={tend:.3f}n")
+        w("let gclk_after_mv = gclk_after * 1000")
+        w("* the registered row and word where WWLEN rises, and just before the next edge (ISO may rise later")
+        w("* and reset them)")
+        w("let twr = -1")
+        w("let twr2 = -1")
+        w(f"meas tran twr when v(x1.wwlen)=$&vh rise=1 td={e:.3f}n")
+        w(f"meas tran twr2 when v(x1.wwlen)=$&vh rise=2 td={e:.3f}n")
+        w(f"let tsample = {e + T - 1.0:.3f}e-9")
+        for when, suffix in (("twr", "at"), ("tsample", "end")):
+            w(f"let aq_{suffix} = 0")
+            w(f"let dq_{suffix} = 0")
+            for i in range(4 + N):
+                node = f"x1.aq{i}" if i < 4 else f"x1.dq{i - 4}"
+                w("let bv = 0")
+                w(f"if {when} gt 0")
+                w(f"  meas tran bv find v({node}) at=$&{when}")
+                w("end")
+                target, bit = ("aq", i) if i < 4 else ("dq", i - 4)
+                w(f"let {target}_{suffix} = {target}_{suffix} + {1 << bit} * (bv gt vh)")
+        w(f"let taken = (twr gt 0) & (twr2 lt 0) & (aq_at eq {self.row}) & (dq_at eq {self.word})"
+          f" & (aq_end eq {self.row}) & (dq_end eq {self.word})")
+        w(f"let skipped = (twr lt 0) & (aq_end eq {self.old_row}) & (dq_end eq {self.old_word})")
+        w("let whole = taken | skipped")
+        w("if done")
+        for name in ("wake_width_ns", "wake_late_ns", "gclk_width_ns", "gclk_late_ns", "gclk_after_mv", "aq_end",
+                     "dq_end", "taken", "whole"):
+            w(f"  echo {name} = $&{name}")
+        w("end")
+
+
+def gate_race():
+    m = GateRace("gate_race", "gate_race: RET rises tret ns after the rising edge that registers a write of 0xEDCB to "
+                 "row 5, after a write of 0x1234 to row 10, CLK held high from that edge if hold = 1; the top cell with "
+                 "the core as its loads", [0] * N)
+    m.seq = "gates_gear"
+    m.park(3)
+    m.old_row, m.old_word = 10, 0x1234
+    m.write(m.old_row, m.old_word)
+    m.row, m.word = 5, 0xEDCB
+    m.at = len(m.cycles)
+    m.write(m.row, m.word)
+    m.write(3, 0x5555)
+    edge = m.edge(m.at)
+    m.ret_line = (f"VRET RET_s 0 PWL(0 {{vdd}} {{twake * 1e-9}} {{vdd}} {{twake * 1e-9 + 0.15e-9}} 0 "
+                  f"{{{edge:.3f}e-9 + tret * 1e-9}} 0 {{{edge + 0.15:.3f}e-9 + tret * 1e-9}} {{vdd}})")
+    m.held_from = edge + T / 2
+    m.tend = edge + 2 * T + 3.0
     return m
 
 
@@ -653,7 +927,8 @@ def idle_hold():
 
 def main():
     root = Path(__file__).resolve().parent.parent
-    decks = {"march_cb": march_cb(), "march_aid": march_aid(), "retention": retention(), "wake": wake(), "ret_window": ret_window(), "idle_hold": idle_hold()}
+    decks = {"march_cb": march_cb(), "march_aid": march_aid(), "retention": retention(), "wake": wake(), "ret_window": ret_window(), "idle_hold": idle_hold(),
+             "ret_read": ret_read(), "ret_write": ret_write(), "gate_race": gate_race()}
     check = "--check" in sys.argv
     bad = 0
     for name, m in decks.items():

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Sweep reports for ret_window and idle_hold.
+"""Sweep reports for ret_window, idle_hold, crossings and ret_edge.
 
     python3 tools/sweeps.py ret_window SIM_DIR [SIM_DIR ...]
+    python3 tools/sweeps.py ret_edge SIM_DIR [SIM_DIR ...]
     python3 tools/sweeps.py idle_hold SIM_DIR
     python3 tools/sweeps.py crossings SIM_DIR [SIM_DIR ...]
 
@@ -49,11 +50,11 @@ def runs(sim_dir, bench):
 def settings(name):
     """Corner and the --at values from a run folder's name (ss_cold_tret_-0.5_vdd_0.8)."""
     parts = {}
-    for key in ("tret", "vdd", "clock"):
+    for key in ("tret", "vdd", "clock", "hold", "twake"):
         match = re.search(rf"_{key}_(-?[0-9.e+-]+?)(?=_[a-z]|$)", name)
         if match:
             parts[key] = float(match.group(1))
-    corner = re.split(r"_(?:tret|vdd|clock)_", name)[0]
+    corner = re.split(r"_(?:tret|vdd|clock|hold|twake)_", name)[0]
     return corner, parts
 
 
@@ -67,14 +68,18 @@ def deck_vdd(run):
     return ""
 
 
-def table(header, rows, bad):
+def table(header, rows, bad, count=None):
     """Print the Markdown table and the count line; the exit status is 1 when any run failed."""
     print("| " + " | ".join(header) + " |")
     print("|" + "---|" * len(header))
     for r in rows:
         print("| " + " | ".join(str(x) for x in r) + " |")
-    print(f"\n{len(rows)} runs, {bad} failed or gave no value.")
+    print(f"\n{len(rows) if count is None else count} runs, {bad} failed or gave no value.")
     return 1 if bad else 0
+
+
+# RET leading a rising edge by this much stops that edge's access (doc/datasheet.md, Retention)
+RET_SETUP_NS = 1.0
 
 
 def ret_window(dirs):
@@ -93,15 +98,15 @@ def ret_window(dirs):
             row5 = "new" if values["row_new_bits"] == 16 else "old" if values["row_old_bits"] == 16 else "mixed"
             row9 = "new" if values["next_new_bits"] == 16 else "old" if values["next_old_bits"] == 16 else "mixed"
 
-            # judge: untouched rows intact and no row mixed; row 5 new once RET follows its edge by 2 ns, old
-            # when RET leads it; row 9 never taken before its edge at +20 ns. Within 2 ns after an edge the
-            # clock gate may cut the edge short, and either whole word is accepted.
+            # judge: untouched rows intact and no row mixed; row 5 new once RET follows its edge, old when RET
+            # leads it by RET_SETUP_NS; row 9, offered at +20 ns, old when RET leads that edge by as much. Between,
+            # the clock gate's arbiter may pass the edge whole or not at all, and either whole word is accepted.
             ok = values["kept_bits"] == 14 * 16 and "mixed" not in (row5, row9)
-            if tret >= 2 and row5 != "new":
+            if tret >= 0 and row5 != "new":
                 ok = False
-            if tret <= -0.5 and row5 != "old":
+            if tret <= -RET_SETUP_NS and row5 != "old":
                 ok = False
-            if tret <= 19.5 and row9 != "old":
+            if tret <= 20 - RET_SETUP_NS and row9 != "old":
                 ok = False
             bad += not ok
             rows.append((corner, vdd, tret, int(values["kept_bits"]), row5, row9, "pass" if ok else "FAIL"))
@@ -130,12 +135,96 @@ def idle_hold(dirs):
                   "lowest VDDC (mV)", "result"), rows, bad)
 
 
+# the wake: RET's first fall at 2 ns; a release run moves it, and its first gated pulse must be a whole high phase
+WAKE_NS = 2.0
+WAKE_PULSE_MIN_NS = 8.0
+
+
+def ret_edge(dirs):
+    """gate_race runs: each corner's offsets grouped into spans of one outcome, then every point that failed,
+    then the runs that move ISO's release against CLK."""
+    keys = ("taken", "whole", "gclk_width_ns", "gclk_late_ns", "gclk_after_mv")
+    points = {}
+    releases = []
+    for sim_dir in dirs:
+        for name, values in runs(sim_dir, "gate_race"):
+            corner, at = settings(name)
+            if at.get("tret") is None or at.get("twake") is None:
+                raise SystemExit(f"{name}: no tret or twake in the run's name")
+            if at["twake"] != WAKE_NS:
+                releases.append((corner, at["twake"], values))
+                continue
+            if values is None or any(k not in values for k in keys):
+                outcome = "no value"
+            elif values["whole"] != 1:
+                outcome = "split"
+            elif values["gclk_after_mv"] > 100:
+                outcome = "next edge passed"
+            elif values["taken"] == 1:
+                # an edge RET_SETUP_NS or more after RET takes no access (the datasheet's contract)
+                outcome = "taken after RET's setup" if at["tret"] <= -RET_SETUP_NS else "taken whole"
+            else:
+                # a write registered at an edge before RET completes
+                outcome = "dropped" if at["tret"] >= 0 else "not taken"
+            clock = "held high" if at.get("hold") else "running"
+            points.setdefault((corner, clock), []).append((at["tret"], outcome, values))
+    if not points and not releases:
+        raise SystemExit("no gate_race runs")
+
+    rows = []
+    bad = 0
+    failures = []
+    for corner, clock in sorted(points):
+        spans = []
+        for tret, outcome, values in sorted(points[(corner, clock)], key=lambda p: p[0]):
+            if outcome in ("no value", "split", "next edge passed", "dropped", "taken after RET's setup"):
+                bad += 1
+                failures.append((corner, clock, f"{tret:g}", outcome))
+            if spans and spans[-1][2] == outcome:
+                spans[-1][1] = tret
+                spans[-1][3] += 1
+                spans[-1][4].append(values)
+            else:
+                spans.append([tret, tret, outcome, 1, [values]])
+        for start, end, outcome, count, values in spans:
+            taken = [v for v in values if v and v.get("taken") == 1]
+            width = f"{min(v['gclk_width_ns'] for v in taken):.3f}" if taken else "-"
+            late = f"{max(v['gclk_late_ns'] for v in taken):.3f}" if taken else "-"
+            rows.append((corner, clock, f"{start:g} to {end:g}", count, outcome, width, late))
+    code = table(("corner", "CLK after the edge", "RET after the write's edge (ns)", "points", "outcome",
+                  "narrowest GCLK pulse (ns)", "latest GCLK edge after CLK (ns)"), rows, bad,
+                 sum(len(p) for p in points.values()))
+    if failures:
+        print("\nFailed points:\n")
+        for corner, clock, tret, outcome in failures:
+            print(f"- {corner}, CLK {clock}, {tret} ns: {outcome}")
+    if releases:
+        print("\n## ISO's release against CLK\n")
+        rows = []
+        bad = 0
+        for corner, twake, values in sorted(releases, key=lambda r: (r[0], r[1])):
+            if values is None or "wake_width_ns" not in values or "wake_late_ns" not in values:
+                rows.append((corner, f"{twake:g}", "-", "-", "no value"))
+                bad += 1
+                continue
+            ok = values["wake_width_ns"] >= WAKE_PULSE_MIN_NS
+            bad += not ok
+            rows.append((corner, f"{twake:g}", f"{values['wake_width_ns']:.3f}", f"{values['wake_late_ns']:.3f}",
+                         "pass" if ok else "FAIL"))
+        code |= table(("corner", "RET falls at (ns)", "first gated pulse (ns)", "its edge after CLK's (ns)",
+                       "result"), rows, bad)
+    return code
+
+
 # limits that a crossing is held to: the rows of signoff/blarik.toml that the bench prints for
 CROSSING_LIMITS = {
     "hold_snm": {"snm_mv": (60, None)},
     "write_margin": {"wm_mv": (100, None), "restore_lead_ns": (1, None)},
     "read_access": {"t_wl_q_ns": (None, 8), "len_lead_ns": (0, None)},
-    "pwrctl": {"vddp_drop_pct": (None, 5), "vddp_at_wake_pct": (90, None), "sleep_lead_ns": (0, None)},
+    "pwrctl": {"vddp_drop_pct": (None, 5), "vddp_at_wake_pct": (90, None), "sleep_lead_ns": (0, None),
+               "iso_delay_ns": (24, None)},
+    "gate_race": {"taken": (1, None), "whole": (1, None), "gclk_after_mv": (None, 100),
+                  "gclk_width_ns": (None, None), "gclk_late_ns": (None, None)},
 }
 
 
@@ -171,19 +260,21 @@ def crossings(dirs):
 
 
 def main(argv):
-    if len(argv) < 3 or argv[1] not in ("ret_window", "idle_hold", "crossings"):
+    if len(argv) < 3 or argv[1] not in ("ret_window", "idle_hold", "crossings", "ret_edge"):
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
     print(f"reading {', '.join(argv[2:])}", file=sys.stderr)
     title = {"ret_window": "RET across a write cycle", "idle_hold": "Idle hold",
-             "crossings": "Crossings"}[argv[1]]
+             "crossings": "Crossings", "ret_edge": "RET at a write's rising edge"}[argv[1]]
     print(f"# {title}\n")
     # date the report by its runs' logs, which may come from more than one day
     days = sorted({datetime.date.fromtimestamp(log.stat().st_mtime).isoformat()
                    for folder in argv[2:] for log in Path(folder).rglob("run.log")})
-    print(f"Generated by tools/sweeps.py from the `signoff sim` runs of `make {argv[1]}` (the extracted column), "
+    netlist = "the top cell with the core as its input loads" if argv[1] == "ret_edge" else "the extracted column"
+    print(f"Generated by tools/sweeps.py from the `signoff sim` runs of `make {argv[1]}` ({netlist}), "
           f"run on {' and '.join(days) or 'no day: no run log was found'}.\n")
-    report = {"ret_window": ret_window, "idle_hold": idle_hold, "crossings": crossings}[argv[1]]
+    report = {"ret_window": ret_window, "idle_hold": idle_hold, "crossings": crossings,
+              "ret_edge": ret_edge}[argv[1]]
     return report(argv[2:])
 
 

@@ -14,21 +14,22 @@ stay on VDD.
 Circuits are hand-written SPICE subcircuits (cells/), one block a file. The column is drawn by a klayout.db
 script (layout/column.py) and every whole-memory bench simulates its extracted netlist. The sequencer is
 synthesisable SystemVerilog (rtl/seq.sv). The marches run it under ngspice's d_cosim with Icarus; the
-retention and wake benches run its gate netlist in the kit's standard cells, as the kit's OpenROAD flow routed it.
+retention, wake and RET-timing benches run its gate netlist in the kit's standard cells, as the kit's OpenROAD
+flow routed it.
 
 ## Block diagram
 
 ```
  CLK RET WE RE A[3:0] D[15:0]                                       Q[15:0] RDY
   |   |   |  |    |      |                                             ^     ^
-  |   +---|--|----|------|------------+                       +--------+-----+--+
-  |   |   |  |    |      |   +--------v--------------+         | isolation (VDD): |
-  |   |   |  |    |      |   | pwrctl (VDD): RET ->  |---ISO---| Q, RDY low at ISO|
+  |   |   |  |    |      |                                     +--------+-----+--+
+  |   |   |  |    |      |   +-----------------------+         | isolation (VDD): |
+  |   |   |  |    |      |   | pwrctl (VDD): REQ ->  |---ISO---| Q, RDY low at ISO|
   |   |   |  |    |      |   | ISO, switch VDD->VDDP |         +--------^-----^---+
-  |   |   |  |    |      |   +-----------------------+                  |     |
- +v---v---v--v----v------v-------------------------------+              |     |
- | clock gate (VDD): stopped at once by RET, enabled only |<--ISO       |     |
- | once CLK is low with ISO low                           |              |     |
+  |   |   |  |    |      |   +--------^--------------+                  |     |
+ +v---v---v--v----v------v------------|------------------+              |     |
+ | clkgate (VDD): RET held as REQ ----+                   |<--ISO       |     |
+ | until ISO; whole CLK pulses only; re-armed at its fall |              |     |
  | seq (rtl/seq.sv, VDDP), reset by ISO:                   |              |     |
  | pre_n rwlen wwlen wen len aq dq rdy --------------------+--------------+-----+
  +--+------+------+-----+----+-----+----------------------+              |
@@ -53,9 +54,10 @@ retention and wake benches run its gate netlist in the kit's standard cells, as 
 | rdper | cells/rdper.spice | read periphery on VDDP: interlocked precharge, keeper, skewed sense NOR2(RBL, RET), latch |
 | rowdec | cells/rowdec.spice | decoder and wordline drivers on VDDP; NMOS clamps on ISO hold every WWL, RWL and HFLT low |
 | wassist | cells/wassist.spice | self-timed write pulse on VDDP: CLR, FLT, WP active high, resting low; blocked by ISO; a started pulse completes |
-| pwrctl | cells/pwrctl.spice | always-on retention controller: ISO after RET, the VDDP switch and its decoupling |
+| pwrctl | cells/pwrctl.spice | always-on retention controller: ISO after REQ, the VDDP switch and its decoupling |
+| clkgate | cells/clkgate.spice | always-on clock gate: holds RET as REQ until ISO rises; an arbiter passes each CLK pulse whole or not at all; re-armed only at a falling edge of CLK |
 | column | cells/column.spice, layout/column.py | the drawn core: 16 cells, one header, the write driver and the read periphery |
-| array, core, blarik | cells/array.spice, core.spice, blarik.spice | wiring, the clock gate, the sequencer's buffers and the output isolation |
+| array, core, blarik | cells/array.spice, core.spice, blarik.spice | wiring, the sequencer's buffers, the core's RET buffer (driven by ISO) and the output isolation |
 | seq | rtl/seq.sv | the cycle: registers at the rising edge (write wins); wordline, sense or write drivers while the clock is low; precharge at all other times |
 
 doc/cells.md describes each cell, doc/design_review.rst keeps the review's findings with the run that covers
@@ -64,7 +66,7 @@ each, and doc/design-notes.md the failures met on the way.
 ## Results
 
 The figures below come from `signoff run signoff/blarik.toml` and `signoff run signoff/column.toml` in CI
-on a clean clone (2026-12-25), which ended SIGNOFF PASS for both. Every row is judged at the five corners of the locked limits (tt, ss_cold,
+on a clean clone (2026-12-26, c095b02, 8 cores), which ended SIGNOFF PASS for both. Every row is judged at the five corners of the locked limits (tt, ss_cold,
 ff_hot, sf_cold, fs_hot) unless it says otherwise, and the worst corner is given. "Extracted" means that the
 drawn column is simulated from its extracted netlist (wiring capacitance) and the other cells from their
 schematics.
@@ -75,47 +77,51 @@ schematics.
 | the same march at 1.2 V | 512 of 512 bits | 512 | ff_hot, fs_hot | extracted | met |
 | address-in-data | 256 of 256 bits | 256 | tt | extracted | met |
 | read wordline to Q, 0.8 V | at most 8 ns | 3.91 ns | ss_cold | extracted | met |
-| the same, 20 mismatch samples | at most 8 ns | 4.56 ns | ss_cold | extracted | met |
+| the same, 20 mismatch samples | at most 8 ns | 4.86 ns | ss_cold | extracted | met |
 | read wordline to Q, column alone (signoff/column.toml) | at most 8 ns | 3.77 ns | ss_cold | extracted | met |
 | hold SNM at 0.6 V, worst of 50 samples | at least 60 mV | 188.1 mV | sf_cold | schematic | met |
 | write margin at 0.8 V, worst of 50 samples | at least 100 mV | 133.6 mV | ss_cold | schematic | met |
-| retention current, 0.6 V, 27 C | at most 40 nA | 5.79 nA | tt | extracted | met |
-| retention current, 0.6 V, every corner | at most 1 uA | 479 nA | ff_hot | extracted | met |
+| retention current, 0.6 V, 27 C | at most 40 nA | 5.65 nA | tt | extracted | met |
+| retention current, 0.6 V, every corner | at most 1 uA | 485 nA | ff_hot | extracted | met |
 | write plus read energy, 0.8 V | at most 2 pJ | 1.80 pJ | tt | extracted | met |
 | hold SNM at 0.45 V (stretch) | positive | 181.3 mV | tt | schematic | met |
-| unselected wordline glitch, 0.8 V | at most 80 mV | 23.4 mV | ff_hot | extracted | met |
-| the same at 1.2 V | at most 120 mV | 33.9 mV | ff_hot | extracted | met |
-| WWL low to next data, 0.8 V | at least 1 ns | 2.32 ns | ss_cold | extracted | met |
-| the same at 1.2 V | at least 1 ns | 6.67 ns | fs_hot | extracted | met |
+| unselected wordline glitch, 0.8 V | at most 80 mV | 24.5 mV | ff_hot | extracted | met |
+| the same at 1.2 V | at most 120 mV | 34.8 mV | ff_hot | extracted | met |
+| WWL low to next data, 0.8 V | at least 1 ns | 2.13 ns | ss_cold | extracted | met |
+| the same at 1.2 V | at least 1 ns | 6.64 ns | fs_hot | extracted | met |
 | LEN before precharge | at least 0 ns | 1.35 ns | ff_hot | extracted | met |
 | VDDC restored before WWL falls | at least 1 ns | 1.25 ns | fs_hot | schematic | met |
 | the same at -20 C, 1.2 V | at least 1 ns | 1.24 ns | ff, -20 C | schematic | met |
 | HFLT and WWL at rest between writes | at most 80 mV | 1.2 mV | tt | schematic | met |
 | wake with CLK high, first edge takes no access | 16 of 16 bits | 16 | every corner | extracted | met |
 | wake with CLK low, parked write not taken | 16 of 16 bits | 16 | tt | extracted | met |
-| lines low in retention | at most 60 mV | 0.014 mV | ff_hot | extracted | met |
+| lines low in retention | at most 60 mV | 0.0005 mV | ff_hot | extracted | met |
 | VDDP drop during a row write | at most 5 % | 4.97 % | ff_hot | schematic | met |
-| switch off-current at 0.6 V | at most 60 nA | 35.5 nA | ff_hot | schematic | met |
+| switch off-current at 0.6 V | at most 60 nA | 35.2 nA | ff_hot | schematic | met |
 | switch opens after ISO | at least 0 ns | 0.96 ns | ff_hot | schematic | met |
+| ISO after RET | at least 24 ns | 41.9 ns | ff_hot | schematic | met |
 | ISO falls with VDDP above 90 % | at least 90 % | 99.8 % | ff_hot | schematic | met |
 | wake from 0 V, both clock phases | 64 of 64 bits | 64 | every corner | extracted | met |
-| lines during wake | at most 80 mV | 4.79 mV | sf_cold | extracted | met |
+| lines during wake | at most 80 mV | 6.13 mV | fs_hot | extracted | met |
 | model read access against transistors (2 samples) | at most 15 % | 5.69 % | ss_cold | model, extracted | met |
 | bit-failure probability at 0.6 V (stretch) | at most 1e-6 | 2e-19 | sf_cold | model | met |
 | sequencer testbench: failures, cycles | 0, at least 1000 | 0, 1200 | Icarus | RTL | met |
 | sequencer flow: route violations, setup, hold, derate | 0, 0 ns, 0 ns, 5 % | 0, 4.83 ns, 0.12 ns, 5 % | slow, fast | routed | met |
 | DRC, LVS and the layout fault of the column | clean, match, caught | | | drawn | met |
 | the write-path fault (write_wp_tap) | caught | caught | | | met |
+| RET 1 ns after a read's edge for 1, 4 or 8 ns: row 6's word, RDY high, a whole retention cycle, cells kept | 16 bits, RDY high, ISO above 90 %, 256 bits | 16, high, 100.3 %, 256 | ss_cold, ff_hot | extracted | met |
+| RET 0, 0.3 or 1 ns after a write's edge: the word taken whole, other rows kept | 16 bits, 240 bits | 16, 240 | ss_cold, ff_hot | extracted | met |
 
-The checkerboard at fs_hot, 0.8 V, which used to stop inside a write, now runs through with the write
-assist's resistor-timed restore stage, and the same stage brought the restore lead at -20 C, 1.2 V above
-1 ns (doc/design-notes.md). doc/datasheet.md is the user guide, with the timing, retention and plots.
+The checkerboard at fs_hot, which used to stop inside a write and then as the controller's entry delay ended,
+runs through at 0.8 V and 1.2 V with no step over 0.2 ns through the retention entry and the first 6 ns of
+each write's clock-low half (doc/design-notes.md). doc/datasheet.md is the user guide, with the timing,
+retention and plots.
 
-The last CI run (2026-12-25, clean clone of 1ae34ed, 8 cores, with the model, the sequencer's testbench and
-flow and all four faults) took 72 min of wall time and 492.2 simulation core-minutes (the sum of the run
-folders' times, tools/runtime.py): march_cb 253.9, write_margin 96.1, wake 66.9. Runs of the same march and
-wake decks took 467.5 (clean clone of b23c675) to 541.3 core-minutes (e8eebcd), as the machine's speed
-varied. Each is above the 180 core-minutes that a two-core machine needs, and signoff/pending says so.
+That CI run took 115 min of wall time and 807.9 simulation core-minutes (the sum of the run folders'
+times, tools/runtime.py): march_cb 380.9 (51.4 min at ss_cold), write_margin 101.0, wake 94.5, ret_read
+80.2, ret_write 61.8. The CI run of 2009e5a took 85 min and 586.6 core-minutes, before the marches' step
+windows, on a faster machine. Each is above the 180 core-minutes that a two-core machine needs, and
+signoff/pending says so.
 
 ## Use
 
@@ -124,8 +130,8 @@ The main job, the checkerboard march on the whole circuit at the typical corner 
 
     make march
 
-The tests (the margin extractor, the model, the sequencer's netlist and synthesis, the march guard, the layout
-rules, the sweep reports, the run-time report):
+The tests (the margin extractor, the model, the sequencer's netlist and synthesis, the march guard, the RET
+decks' measures, the layout rules, the sweep reports, the run-time report):
 
     make test
 
@@ -138,7 +144,8 @@ SG13G2 kit under $PDK_ROOT. CI (.ci/run) installs the rest and runs the tests, t
 
 Other targets: `make layout` (the column's GDS in build/), `make layout-rules`, `make seq` (the sequencer through
 the kit's OpenROAD flow, then its routed gate netlist), `make rtl` (the sequencer compiled for d_cosim), `make benches` (the whole-circuit decks, written by
-tools/march.py), `make ret_window`, `make idle_hold`, `make crossings` and `make retention-sweep` (sweeps recorded in doc/),
+tools/march.py), `make ret_window`, `make ret_edge`, `make idle_hold`, `make crossings` and `make retention-sweep`
+(sweeps recorded in doc/),
 `make datasheet` (the datasheet's plots from the sign-off's run folders) and `make pending`.
 
 ## Files

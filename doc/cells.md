@@ -1,7 +1,8 @@
 # Blarik leaf cells
 
-Blarik is built from six hand-written leaf cells in cells/. Each column holds 16 bit cells, one row header,
-one write driver and one read periphery. The row decoder and the write assist are placed once. A write floats
+Blarik is built from hand-written leaf cells in cells/. Each column holds 16 bit cells, one row header,
+one write driver and one read periphery. The row decoder, the write assist and the clock gate are placed once.
+The retention controller (cells/pwrctl.spice) is described with retention in doc/datasheet.md. A write floats
 the selected row's cell supply (VDDC) while both write bitlines are held low, then drives the word and restores
 the supply, so the cell needs no beta ratio. A read turns on a two-NMOS stack that discharges the read bitline
 (RBL) when the cell stores a 1.
@@ -26,9 +27,10 @@ retention controller (cells/pwrctl.spice) and is off in retention.
 
 Two signals mark retention. RET is the retention input and rises first. ISO comes from the retention
 controller after its entry delay, and VDDP is switched off only once ISO is high. At wake, RET falls, VDDP
-comes back, and ISO falls after the wake delay. RET is used where the cell must act while VDDP is still up
-(the read periphery and the read wordlines). ISO is used where an input must be ignored while VDDP is off or
-ramping (the write driver, the write assist and the decoder's clamps).
+comes back, and ISO falls after the wake delay. The ports named RET on the read periphery and the decoder
+are driven from ISO through a buffer in the top cell, so a read that was registered before RET runs its
+whole cycle. ISO itself is used where an input must be ignored while VDDP is off or ramping (the write
+driver, the write assist and the decoder's clamps).
 
 ## Bit cell (bitcell)
 
@@ -106,7 +108,7 @@ Note that ISO overrides CLR as well as WEN.
 | RBL | in/out | read bitline, precharged and sensed here |
 | PRE_N | in, active low | precharge: low except in the clock-low phase of a read |
 | LEN | in, active high | latch transparent |
-| RET | in, active high | retention, turns the precharge off, forces the keeper on and holds the latch |
+| RET | in, active high | retention (ISO, buffered), turns the precharge off, forces the keeper on and holds the latch |
 | Q | out | the stored bit |
 | VDDP, VSS | supply | switched supply, ground |
 
@@ -116,9 +118,9 @@ interlock holds even when PRE_N arrives ahead of LEN.
 
 The sense is a high-skew NOR2, so = NOR2(RBL, RET). Because a stored 1 discharges RBL, the sense output is
 the stored bit. The keeper is switched by so. It is on while RBL is high and turns off once so has risen.
-RET holds so low, which forces the keeper on whatever RBL did. A retention entered right after a read of 1
-therefore brings RBL back to VDDP while VDDP is still up, and RBL can cross mid-supply without a crowbar
-current in the sense.
+RET holds so low, which forces the keeper on whatever RBL did. RET rises with ISO, before the switch opens,
+so a retention entered right after a read of 1 brings RBL back to VDDP while VDDP is still up, and RBL can
+cross mid-supply without a crowbar current in the sense.
 
 The latch is transparent while LEN is high and RET is low (Q = so), and holds while LEN is low or RET is high.
 RET cuts the latch's input pull-up directly, ahead of so falling.
@@ -156,7 +158,7 @@ On VDDP the read periphery is off in retention and draws none of it there.
 | RWLEN | in, active high | read wordline enable |
 | WP | in, active high | write pulse, from the write assist |
 | FLT | in, active high | float pulse, from the write assist |
-| RET | in, active high | blocks every read wordline |
+| RET | in, active high | blocks every read wordline (ISO, buffered) |
 | ISO | in, active high | clamps every output low |
 | RWL0 to RWL15 | out, active high | read wordlines |
 | WWL0 to WWL15 | out, active high | write wordlines |
@@ -171,8 +173,8 @@ with an inverter driver:
 - HFLT[r] = FLT . sel(r)
 - RWL[r] = RWLEN . /RET . sel(r)
 
-RET blocks the read wordlines from the start of retention, while VDDP is still up. Once ISO is high, an NMOS
-clamp on every WWL, RWL and HFLT holds the line low. The clamps are needed because the drivers float while
+RET blocks the read wordlines as ISO rises, while VDDP is still up, and an NMOS clamp on every WWL, RWL and
+HFLT holds the line low while ISO is high. The clamps are needed because the drivers float while
 VDDP is off, and a driver can power up high as VDDP comes back before ISO falls.
 
 | devices | size | reason |
@@ -270,6 +272,41 @@ ff 85 C, which breaks the restore ordering at 1.2 V. The single long NMOS was ke
 figures were taken while the assist sat on the retained supply. On VDDP it is off in retention and draws none
 of it there. The resistor stage, with its wider switch and its PMOS gate capacitor, added about 4 nA at
 ff 85 C, 1.2 V (75.1 to 79.5 nA, a settled transient of the assist alone, 2026-12-25).
+
+## Clock gate (clkgate)
+
+| port | direction | function |
+|---|---|---|
+| CLK | in | the clock pin |
+| RET | in, active high | the retention request pin |
+| ISO | in, active high | isolation, from the retention controller |
+| GCLK | out | the sequencer's clock, whole pulses of CLK or none |
+| REQ | out, active high | RET held until ISO has risen, to the retention controller |
+| VDD, VSS | supply | always on |
+
+The gate sits on VDD and is built of five parts:
+
+- REQ = RET + REQ . /ISO holds a RET pulse of any width until the controller has raised ISO.
+- The stop request en is low while RET, REQ or ISO is high. It is set again only by rearm, which is high
+  once CLK has been high and then low with all three low, so re-arming happens at a falling edge of CLK.
+- The arbiter is a pair of cross-coupled NANDs: x1 = NAND3(CLK, /cut, x2) and x2 = NAND2(/en, x1).
+  Whichever of CLK rising and /en rising pulls its node low first holds the other off.
+- A filter PMOS with its source on x2 and its gate on x1 drives GCLK (through two inverters). It conducts
+  only once x2 - x1 exceeds a threshold, so GCLK stays low while the arbiter is undecided.
+- cut ends a pulse that has been high for tmin while the stop is requested, for a CLK that stays high. tmin
+  comes from one stage like the controller's entry delay, which charges its node while GCLK is high and
+  clears it when GCLK falls.
+
+While RET, REQ or ISO is high, every gate that CLK reaches has its output held by another input, so a clock
+that runs through retention switches no internal node and draws no current.
+
+| devices | size | reason |
+|---|---|---|
+| arbiter NAND3 NMOS | 0.8u, three in series | CLK to GCLK in 0.12 ns (ff -20 C, 1.2 V) to 0.84 ns (ss -20 C, 0.8 V) with no stop request near the edge (gate_race at every process, -20 C and 85 C, 0.8 V and 1.2 V, 2026-12-26) |
+| arbiter NAND2 PMOS, filter PMOS | 0.6u as 0.15u fingers | they carry GCLK's rise through x2 |
+| GCLK driver | PMOS 1.2u as 0.15u fingers, NMOS 0.6u | the sequencer's two clock buffers and their wire, about 15 fF |
+| tmin charging PMOS | 0.15u/4u into a 3u x 1.2u NMOS gate | tmin outlasts the 10 ns high phase at every corner, so a stop cuts a pulse only when CLK stays high |
+| logic off in retention | PMOS 0.15u to 0.3u at L 0.3u, NMOS minimum length | leakage |
 
 ## Checking the cells
 

@@ -59,29 +59,48 @@ next read.
 | input setup to CLK rising | 5 ns | the inputs of every whole-circuit testbench change 5 ns before the edge that takes them |
 | input setup at the sequencer's pins | 2.0 ns | static timing of the routed sequencer, slow library (1.08 V, 125 C), 5 % derate |
 | input hold at the sequencer's pins | 0 ns, with 0.27 ns (slow) and 0.11 ns (fast) of slack | the same timing, fast library (1.32 V, -40 C) too |
-| read wordline rise to Q | 3.91 ns (ss, -20 C, 0.8 V), 4.56 ns worst of 20 mismatch samples | extracted column |
-| sequencer read enable to Q | 5.92 ns (ss, -20 C, 0.8 V), 6.55 ns worst of 20 mismatch samples | extracted column, read_access bench |
+| read wordline rise to Q | 3.91 ns (ss, -20 C, 0.8 V), 4.86 ns worst of 20 mismatch samples | extracted column |
+| sequencer read enable to Q | 5.92 ns (ss, -20 C, 0.8 V), 6.93 ns worst of 20 mismatch samples | extracted column, read_access bench |
 | Q valid | by 2 ns after the rising edge that ends the read cycle | every whole-circuit march samples Q there |
+| CLK to the sequencer's clock | 0.12 ns (ff, -20 C, 1.2 V) to 0.84 ns (ss, -20 C, 0.8 V); up to 1.76 ns when RET rises 0.75 ns before the edge (ss, -20 C, 0.8 V) | the clock gate, gate_race bench at every process, -20 C and 85 C, 0.8 V and 1.2 V (the bench's part of `make crossings`, 2026-12-26), and `make ret_edge` |
 
 The static timing uses the kit's standard-cell libraries, which stop at 1.08 V, and it does not include the
 clock gate in front of the sequencer, whose delay adds to the hold time at the CLK pin. Timing at 0.8 V comes
 from the transistor-level testbenches, which hold the inputs until 5 ns before the next edge, so a shorter hold
 at the pins is shown only by the static timing. The
 sequencer's figures come from `signoff sim signoff/blarik.toml seq_flow --corner tt` and OpenSTA on its routed
-netlist (2026-12-24); the read figures from `signoff sim signoff/blarik.toml read_access --corner ss_cold`
-(2026-12-24) and the CI sign-off of 2026-12-24.
+netlist (2026-12-24); the read figures from `signoff sim signoff/blarik.toml read_access --corner ss_cold,tt
+--samples 20 --at vdd=0.8` (2026-12-26).
 
 ## Retention
 
-You can raise RET at any time, in either clock phase. Every access registered at a rising edge before RET rises
-completes, and none is taken after it. RET stops the gated clock at once, so a registered write runs its
-clock-low half immediately and completes. The controller raises ISO after the longest write pulse has passed,
-then turns the switch off, and VDD may then fall to 0.6 V. Inputs must stay at a rail.
+You can raise RET at any time, in either clock phase, and for any length of time. The IP holds the request
+until ISO has risen, so even a short pulse on RET gives a whole retention cycle, and RDY falls with ISO.
 
-To wake, bring VDD back to the access level, then lower RET. The switch closes at once, ISO falls once VDDP is
-above 90 % of VDD and every latch is at rest, and RDY rises at the first rising edge after that. The first
-access is taken at the second rising edge after ISO falls. t_wake, from RET falling to the first edge that
-takes an access, is 36 ns to 56 ns at 0.8 V over the five corners (the wake bench, CI sign-off of 2026-12-24).
+An access registered at a rising edge of CLK before RET rises runs its whole cycle. A write is stored, and a
+read returns its word on Q 2 ns after the next rising edge of CLK, as in any cycle, with RDY still high. A
+rising edge that comes 1 ns or more after RET rises takes no access, and one that comes less than 1 ns after
+it is taken whole or not at all. So raise RET after the edge of the last access that you need, or at least
+1 ns before the first edge that must not take one.
+
+The clock gate passes each CLK pulse whole or not at all. An arbiter decides between CLK's rising edge and
+the retention request, so an edge can come late while the arbiter resolves, but never as a runt. Once RET is
+up, the gated clock stops at the end of the current high phase. If CLK stays high, the gate ends the pulse
+tmin after its rising edge, and the access still completes before ISO rises.
+
+The controller raises ISO after its entry delay, after the sample point of a read registered just before RET,
+and then turns the switch off, 0.9 ns to 5.1 ns after ISO. Q and RDY are forced low while ISO is high. VDD
+may fall to 0.6 V once ISO is high: wait 100 ns after RET, which covers the entry delay at every process,
+-20 C to 85 C, 0.8 V and 1.2 V (at most 96.2 ns; the whole-circuit benches lower VDD at 100 ns). Inputs must stay at a rail.
+
+To wake, bring VDD back to the access level, then lower RET. The switch closes, and ISO falls once VDDP is
+above 90 % of VDD and every latch is at rest. The clock gate is then re-armed at the first falling edge of CLK
+that follows a high phase, half a period away from any rising edge. RDY rises at the next rising edge, which
+takes no access, and the first access is taken at the edge after that. t_wake, from RET falling to the first
+edge that takes an access, ends on a clock edge: with the wake bench's 20 ns clock it is 55.9 ns with CLK
+high as RET falls and 65.9 ns with it low, the same edge at each of the five corners at 0.8 V (within
+0.04 ns; the wake bench of the CI sign-off of c095b02, clean clone, 2026-12-26). The re-arm at a falling edge of CLK
+adds up to one clock period.
 
 | supply domain | supply | holds |
 |---|---|---|
@@ -90,11 +109,17 @@ takes an access, is 36 ns to 56 ns at 0.8 V over the five corners (the wake benc
 
 | retention parameter | value | condition |
 |---|---|---|
-| retention current | 5.79 nA | tt, 27 C, 0.6 V |
-| retention current | 479 nA | ff, 85 C, 0.6 V (worst corner) |
-| ISO after RET | 6.9 ns to 16.0 ns | ff 85 C to ss -20 C |
-| ISO after wake | 8.8 ns to 23.9 ns | ff 85 C to ss -20 C |
-| VDDP drop during a row write | 4.97 % | ff, 85 C, 1.2 V (worst) |
+| retention current | 5.65 nA | tt, 27 C, 0.6 V (CI sign-off of c095b02) |
+| retention current | 485 nA | ff, 85 C, 0.6 V (worst corner, the same run) |
+| ISO after RET | 27.9 ns to 96.2 ns | ff -20 C 1.2 V to ss 85 C 0.8 V, pwrctl bench |
+| ISO after wake | 6.5 ns to 23.9 ns | ff -20 C 1.2 V to ss -20 C 0.8 V, pwrctl bench |
+| RET ahead of an edge that must take no access | at least 1 ns | the last edge taken came 0.75 ns after RET at ss, -20 C, 0.8 V (`make ret_edge`, 50 ps steps) and 0.1 ns after it at ff, 85 C, 1.2 V (gate_race in 0.1 ns steps, by hand), 2026-12-26 |
+| tmin, the longest gated pulse while RET is high | 11.6 ns (sf, -20 C, 1.2 V) to 33.4 ns (ss, 85 C, 0.8 V) | CLK held high after the edge, gate_race bench (the bench's part of `make crossings`, 2026-12-26) |
+| VDDP drop during a row write | 4.97 % | tt and ff, 85 C, 1.2 V (worst), pwrctl bench |
+
+The ISO and switch figures come from `signoff sim signoff/blarik.toml pwrctl --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot --at temp=-20,85 --at vdd=0.8,1.2` (2026-12-26, 20 runs). The retention currents are those of the CI sign-off of c095b02 (clean clone,
+2026-12-26), on the circuit described here.
 
 The model gives the retention current against supply and temperature from leakage fits made at the tt
 corner (doc/retention_sweep.md, made by `make retention-sweep` on 2026-12-24). At 0.6 V it runs from 0.60 nA
@@ -137,7 +162,7 @@ Source: the model bench of the CI sign-off of 2026-12-25 at each of the five cor
 Every row is judged at the five corners of the locked limits (tt, ss_cold, ff_hot, sf_cold, fs_hot) unless
 it says otherwise. "Extracted" means the drawn column from its extracted netlist with the other cells as
 schematics. Every figure comes from the CI sign-off (`signoff run signoff/blarik.toml` and
-`signoff run signoff/column.toml`, clean clone, 2026-12-25, both SIGNOFF PASS).
+`signoff run signoff/column.toml`, clean clone, 2026-12-26, c095b02, both SIGNOFF PASS).
 
 | row | limit | worst | at | from | status |
 |---|---|---|---|---|---|
@@ -145,11 +170,11 @@ schematics. Every figure comes from the CI sign-off (`signoff run signoff/blarik
 | the same march at 1.2 V | 512 of 512 bits | 512 | ff_hot, fs_hot | extracted | met |
 | address-in-data | 256 of 256 bits | 256 | tt | extracted | met |
 | read wordline to Q, 0.8 V | at most 8 ns | 3.91 ns | ss_cold | extracted | met |
-| the same, worst of 20 mismatch samples | at most 8 ns | 4.56 ns | ss_cold | extracted | met |
+| the same, worst of 20 mismatch samples | at most 8 ns | 4.86 ns | ss_cold | extracted | met |
 | hold SNM at 0.6 V, worst of 50 samples | at least 60 mV | 188.1 mV | sf_cold | schematic | met |
 | write margin at 0.8 V, worst of 50 samples | at least 100 mV | 133.6 mV | ss_cold | schematic | met |
-| retention current, 0.6 V, 27 C | at most 40 nA | 5.79 nA | tt | extracted | met |
-| retention current, 0.6 V | at most 1 uA | 479 nA | ff_hot | extracted | met |
+| retention current, 0.6 V, 27 C | at most 40 nA | 5.65 nA | tt | extracted | met |
+| retention current, 0.6 V | at most 1 uA | 485 nA | ff_hot | extracted | met |
 | write plus read energy, 0.8 V | at most 2 pJ | 1.80 pJ | tt | extracted | met |
 | model read access against transistors | at most 15 % | 5.69 % | ss_cold | model and extracted | met |
 | sequencer testbench failures | 0 | 0 of 1200 cycles | Icarus | RTL | met |
@@ -157,7 +182,7 @@ schematics. Every figure comes from the CI sign-off (`signoff run signoff/blarik
 | hold SNM at 0.45 V (stretch) | positive | 181.3 mV | tt | schematic | met |
 | bit-failure probability at 0.6 V (stretch) | at most 1e-6 | 2e-19 | sf_cold | model | met |
 | restore lead at -20 C, 1.2 V | at least 1 ns | 1.24 ns | ff, -20 C | schematic | met |
-| unselected wordline glitch, 0.8 V | at most 80 mV | 23.4 mV | ff_hot | extracted | met |
+| unselected wordline glitch, 0.8 V | at most 80 mV | 24.5 mV | ff_hot | extracted | met |
 
 The project's own rows (orderings, clamps, switch, wake) are in the README's results table. Every row is met.
 What is still open (the sign-off's run time and a few points of the architecture) is listed in signoff/pending.

@@ -525,7 +525,7 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   restore stage was rebuilt (the note "Restore lead under 1 ns at -20 C, 1.2 V"). The assist stays at rest
   through an idle hold, but the case was not run again on the new stage.
 
-## The clock gate's enable latch can resolve late when ISO falls near CLK's rising edge (2026-12-25, open)
+## The clock gate's enable latch can resolve late when ISO falls near CLK's rising edge (2026-12-25, fixed 2026-12-26)
 - Found: the gate's set input is NOR(CLK, ISO), so ISO falling a few hundred picoseconds before CLK rises
   gives the set-reset latch a pulse too short to set it cleanly.
 - Measured on a hand-run deck of the four gates of cells/blarik.spice alone (CLK, ISO and RET through kit
@@ -542,5 +542,140 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
 - Fix planned: take ISO's release through CLK's falling edge (a flip-flop on the always-on supply) before it
   reaches the gate, so that the latch is set only in the middle of a low phase; it costs up to one cycle of
   t_wake and changes the top cell, so every whole-circuit run must be made again.
-- Status: signoff/pending (clock_gate_iso_release).
+- Status: fixed by the clock gate of 2026-12-26, which re-arms only at a falling edge of CLK (the note "RET
+  against the access in flight"). `make ret_edge`'s release runs moved RET's first fall from 0.5 to 19.5 ns
+  in 1 ns steps across a clock period at ss_cold (gate_race, 2026-12-26): every first gated pulse was whole,
+  10.20 to 10.21 ns wide and 0.85 to 0.86 ns after its CLK edge (doc/ret_edge.md). Steps finer than 1 ns
+  around CLK's falling edge, where the re-arm now meets ISO's release, were not run.
 
+
+## RET against the access in flight (2026-12-26)
+- Failed: two whole-circuit decks written by tools/march.py, with the sequencer in the kit's cells
+  (benches/ret_read.sp, benches/ret_write.sp), run on the previous circuit (a worktree of 067194f with
+  these decks) at ss_cold:
+  - `signoff sim signoff/blarik.toml ret_read --corner ss_cold --at tpulse=1,4,8`: a read of row 6 (0x3C5A)
+    whose edge RET follows by 1 ns, for 1, 4 or 8 ns, returned 0xFFFF with RDY high 2 ns after the next
+    edge (read_bits 8), and RDY was still high 79 ns after RET (rdy_end 1): ISO never rose. Every cell
+    kept its word.
+  - `signoff sim signoff/blarik.toml ret_write --corner ss_cold --at tret=0.15,0.3,0.575,0.595,0.6`: with
+    RET 0.3 ns after the edge of a write of 0xEDCB to row 5, row 5 kept its old word; at 0.575, 0.595 and
+    0.6 ns it took the whole new word; every other row kept its word. The 0.15 ns run stopped at 83.7 ns
+    (timestep too small).
+- Cause: RET acted at once on the access in flight. The old gate's enable latch fell one NOR delay after
+  RET and cut GCLK to a pulse of any width, which the flip-flops captured in part. A RET pulse shorter than
+  the entry delay never reached the controller's latch, so nothing reset the sequencer. RET itself held the
+  read precharge off and blocked the read wordline.
+- Fix, in three parts:
+  - A clock gate of its own, cells/clkgate.spice. REQ holds RET until ISO has risen, so any RET pulse ends
+    in a whole retention cycle. An arbiter (two cross-coupled NANDs with a metastability filter) decides
+    between CLK's rising edge and the stop request, and a pulse that has started ends with CLK's fall, or
+    tmin after its rise if CLK stays high. The gate is re-armed only at a falling edge of CLK after a
+    high phase with RET, REQ and ISO low, which is the fix that clock_gate_iso_release planned.
+  - The core's RET inputs (the read peripheries and the decoder's read enable) follow ISO through the top
+    cell's buffer, so the read in flight runs its clock-low half.
+  - The controller's entry delay charges through 0.15u/4.5u PMOS in place of 0.6u, so ISO rises after the
+    sample point of a read registered just before RET (6.9 to 16.0 ns after RET before), and each of its
+    senses snaps through a feedback PMOS (below).
+- The pwrctl bench's retention moved 60 ns later for the longer entry, and its second controller sits on a
+  supply of its own at vret from the start: after VDD falls from 0.8 V the entry delay's nodes follow it
+  through their long PMOS for microseconds at ss_cold, and the bench's two current windows never agreed.
+- Stopped and wrong transients as ISO rose, with the charging PMOS at 4u and plain senses:
+  - With a 1 ns largest step the RET decks stopped (timestep too small): the read at tt (145.1 ns) and at
+    ff_hot (130.5 ns), the write at ff_hot (109.1 ns). Saved waveforms of the ff_hot write showed only the
+    entry delay's last node moving at the stop, its sense halfway down. Two inverters between the sense
+    and the latch did not help. With a 0.2 ns largest step the same decks ran through (hand-run copies of
+    the tt read and ff_hot write folders), and the RET decks keep 0.2 ns, as the wake deck does.
+  - The CI run of 770e47e stopped the checkerboard at fs_hot as ISO rose, at 1.2 V (508.2 ns) and 0.8 V
+    (536.5 ns), and `make ret_window` stopped at ff_hot as ISO rose at -1.5, 1.5 and 8 ns. At 9.5 ns it
+    ran through but 24 cells of rows 1, 4, 7 and 13 fell from 1 to 0 within 0.3 ns as ISO rose, with every
+    WWL and HFLT under 10 mV (saved waveforms of a hand rerun): the solver had jumped to a wrong state over
+    a long step. Every case followed a sense that tracked its slow node through its gain region for
+    nanoseconds.
+  - Fix: a 0.15u PMOS from VDD to each entry node, gated by its sense, lifts the node once the sense
+    starts to fall, about 20 times the charging current, so the sense snaps; the clear NMOS overpowers it.
+    The two inverters were dropped. With it the fs_hot marches ran past the ISO rise (hand runs of the
+    deck to 620 ns at 0.8 V and 1.2 V), the ret_write deck at ff_hot ran through with a 1 ns step, and
+    `signoff sim signoff/blarik.toml ret_window --corner ff_hot --at tret=-1.5,9.5,8` kept every bit
+    (2026-12-26). The run at tret = 1 ns still stopped 13 ns after the write's edge, 3 ns into the write
+    pulse, the stop of the note "Timestep too small at fast edges inside the write assist", whose cause is
+    still not known.
+  - The feedback took 7 % off the delay (ff_hot 40.1 to 37.2 ns), so the charging PMOS went from 4u to
+    4.5u: 28 ns at ff -20 C 1.2 V, 76 ns at ss -20 C 0.8 V and 96 ns at ss 85 C 0.8 V (the controller
+    alone, hand-run deck, 2026-12-26).
+  - The CI run of 2009e5a (4.5u) stopped the checkerboard at fs_hot, 1.2 V at 511.3 ns again, before ISO
+    rose. Saved waveforms of a hand rerun of its folder to 512 ns: the last sense had fallen only from
+    1.2 V to 0.85 V in 10 ns (the feedback PMOS is weakest at fs), and in the last accepted step (0.24 ns)
+    cells of column 15 fell halfway, with their read-stack nodes at -0.22 V and nothing else moving: the
+    solver had again jumped to a wrong state. Hand runs of the same folder to 640 ns: bypass off stopped at
+    the same point; a 0.2 ns largest step for the whole run, the same from 5 ns before RET to 175 ns after it,
+    and the charging PMOS back at 4u each ran through.
+  - Fix (solver): the checkerboard and the RET-window decks take no step over 0.2 ns from RET's rise to
+    the end of the supply's fall, by an unloaded source with a corner every 0.2 ns (tools/march.py,
+    `fine`); the accesses keep their 1 ns step. With it the checkerboard ran through at tt, ss_cold,
+    sf_cold, fs_hot and ff_hot at 0.8 V and ff_hot at 1.2 V, with the same figures at tt (wl_glitch_mv
+    20.3516, wwl_data_gap_ns 4.224) and ff_hot, 1.2 V (34.5751, 6.8857) as the deck of the CI run of
+    2009e5a run by hand from its folders (`signoff sim signoff/blarik.toml march_cb --corner C --at vdd=V`,
+    2026-12-26). At fs_hot, 1.2 V it stopped instead at 1783.5 ns, 3.5 ns into the clock-low half of a
+    write of the second pass: the stop of the note "Timestep too small at fast edges inside the write
+    assist".
+  - The checkerboard deck now also takes no step over 0.2 ns in the first 6 ns of each write's clock-low
+    half. A hand run of the fs_hot, 1.2 V folder with both windows ran through: 512 bits, wake_bits 16,
+    wl_glitch_mv 31.75, wwl_data_gap_ns 6.638. Against the deck with the entry window alone, the figures
+    moved by less than a tenth of their distance to the limit and no verdict changed (`signoff sim
+    signoff/blarik.toml march_cb --corner C --at vdd=V`, 2026-12-26): tt, 0.8 V wl_glitch_mv 20.35 to
+    20.90 and wwl_data_gap_ns 4.224 to 4.273; ss_cold, 0.8 V 18.00 to 18.26 and 2.036 to 2.128 (the gap's
+    tenth is 0.104 ns); sf_cold 22.54 to 22.88 and 3.932 to 3.987; fs_hot, 0.8 V 19.04 to 19.55 and 4.226
+    to 4.263; ff_hot, 0.8 V 22.61 to 24.53 and 5.409 to 5.428; ff_hot, 1.2 V 34.58 to 34.81 and 6.886 to 6.887. Every run read 512
+    bits and 16 after the wake. The cause of the stops is still not known.
+  - The windows cost time: march_cb took 368.6 core-minutes in the CI run of 5da19c2 against 222.2 in that
+    of 2009e5a, on a machine about a quarter slower. Tried: the source's corners 0.5 ns apart in place of
+    0.2 ns (ngspice cuts the first step after each corner to a tenth of the spacing). The seven points ran
+    through with 512 bits and 16 after the wake, but took 47 to 59 min each with seven running at once
+    (`signoff sim signoff/blarik.toml march_cb --corner tt,ss_cold,sf_cold,fs_hot,ff_hot --at vdd=0.8` and
+    `... --corner ff_hot,fs_hot --at vdd=1.2` on a copy, 2026-12-26), not clearly less than before, so the
+    decks keep 0.2 ns.
+- The same CI run failed read_access_mismatch: the operating point of draws 9 and 17 at ss_cold failed
+  (gmin and source stepping, then the transient start, with a kit buffer's node named). The draws moved
+  with the controller's new devices, which the deck includes. A .nodeset of the controller's nodes cleared
+  9 and 17 but draws 6 and 15 failed instead; 1 Tohm from each node to ground cleared every draw at ss_cold
+  but draw 10 at tt failed; ngspice's own sparse solver in place of KLU cleared draw 10 but draw 6 failed
+  again. Both together cleared all 40 draws at ss_cold and tt: 4.859 ns worst at ss_cold (sample 9) and
+  3.910 ns nominal (3.910 ns before), 2.032 ns nominal at tt (2.032 ns before)
+  (`signoff sim signoff/blarik.toml read_access --corner ss_cold,tt --samples 20 --at vdd=0.8`, and the
+  nominal tt deck by hand without the two settings, 2026-12-26).
+- The CI run of 5da19c2 failed read_access in turn: with the sparse solver and the shunts the operating point
+  ran to NaN at sf_cold, in the nominal deck and 4 of 20 draws (`signoff sim signoff/blarik.toml read_access
+  --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=0.8`, 2026-12-26); in hand runs of its folders without
+  the shunts the sparse solver failed the nominal deck and draw 11, KLU draw 11. Replacing the controller by
+  an ideal switch let it converge, though with RET low its state is unique. Fix: the deck starts the
+  controller in that state by .ic (entry delay clear, wake delay run out, latch reset, switch on), back on
+  KLU. Hand runs of the signoff folders with it gave a time at all 45 tried: sf_cold and ss_cold nominal and
+  20 draws each, tt nominal and draw 10, ff_hot and fs_hot nominal, with the figures of the passing runs
+  unchanged. The sign-off's own runs of the deck then gave a time at the five corners and all 20 draws at
+  ss_cold: 3.910 ns nominal and 4.859 ns worst (draw 9) at ss_cold, 2.460 ns at sf_cold, 2.032 ns at tt
+  (`signoff sim signoff/blarik.toml read_access --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=0.8
+  --samples 0` and `... read_access --corner ss_cold --at vdd=0.8`, 2026-12-26).
+- Shown by (2026-12-26, `signoff sim signoff/blarik.toml ret_read --corner ss_cold,ff_hot --at
+  tpulse=1,4,8` and `... ret_write --corner ss_cold,ff_hot --at tret=0,0.3,1`): every read returned
+  16 of 16 bits with RDY high, ISO rose (100.0 % and 100.3 % of VDD) and every cell kept its word; every
+  write was taken whole with the other 240 bits kept.
+- doc/crossings.md is the record of one `make crossings` run (2026-12-26) on the circuit of f3f6f68: the
+  clock gate as now, the controller before its feedback PMOS, at 4u. Its ISO delay, 25.7 ns at ff -20 C
+  1.2 V to 85.4 ns at ss 85 C 0.8 V, is that controller's. The current one, at the same 20 points, gave
+  27.9 ns (ff -20 C 1.2 V) to 96.2 ns (ss 85 C 0.8 V), with the switch opening 0.93 to 5.11 ns after ISO
+  and every pwrctl row met (`signoff sim signoff/blarik.toml pwrctl --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
+  --at temp=-20,85 --at vdd=0.8,1.2`, 2026-12-26). The other crossings were not run again.
+- The fine sweep: one whole-circuit RET run takes 11 to 15 min (ss_cold, gear at reltol 1e-4, 0.2 ns
+  largest step), so the 402 runs of a 5 ps sweep over the nanosecond after the edge at two corners would
+  take about 90 core-hours. The sweep runs instead at the top cell with the core replaced by its input
+  loads (gate_race, `make ret_edge`, doc/ret_edge.md), where the sequencer's registered row and word and its
+  WWLEN show whether an access was taken whole; the whole circuit runs at 0, 0.3 and 1 ns in the sign-off.
+  A gate_race run takes about 2.3 min alone at ss_cold, so the top-cell sweep is also long: 5 ps steps at
+  ss_cold only, where the race was found and the gate is slowest, and 50 ps steps at ff_hot.
+  The ss_cold part of `make ret_edge` ran on 2026-12-26: 221 runs, none failed; RET 0.8 ns or more before the
+  edge took no access, and from 0.75 ns before it to 1 ns after it (5 ps steps from 0) every write was taken
+  whole, its GCLK pulse at least 9.33 ns wide and at most 1.76 ns late (doc/ret_edge.md). Its release runs at
+  ss_cold ran too (the note on the enable latch). So did its held-clock runs at the five corners: each write
+  taken whole, the pulse cut 16.9 to 24.9 ns after its edge. Its ff_hot steps were started but not finished in
+  that session; the sign-off's whole-circuit rows cover ff_hot at 0, 0.3 and 1 ns, and a hand run of gate_race
+  at ff_hot in 0.1 ns steps from -1 to -0.1 ns took the edge only at -0.1 ns.

@@ -30,13 +30,16 @@ SEQ = {
     "gates": ['.include "$ROOT/build/seq/seq_gates.spice"'],
 }
 SEQ["gates_gear"] = SEQ["gates"]
+SEQ["gates_gear_tight"] = SEQ["gates"]
 
 # solver settings: plain Newton from zero sends the PSP models to NaN on some draws, so the operating point
 # starts with gmin stepping; the plain trapezoidal rule (the damped one, xmu 0.45, stopped at four corners of
-# the checkerboard); the gate netlist powering up from 0 V needs gear, and at reltol 1e-3 it stopped with
-# "timestep too small" at tt (reltol 1e-4 ran through)
+# the checkerboard); the gate netlist waking from retention needs gear, which at its own reltol (1e-3) ran the
+# wake and RET decks through at their corners in about half the time of reltol 1e-4 (doc/design-notes.md,
+# sign-off over the CI's two hours); the top-cell race deck keeps 1e-4, with which doc/ret_edge.md was made
 OPTIONS = {"rtl": ".options klu bypass=1 noopiter", "gates": ".options klu bypass=1 noopiter",
-           "gates_gear": ".options klu bypass=1 method=gear reltol=1e-4"}
+           "gates_gear": ".options klu bypass=1 method=gear",
+           "gates_gear_tight": ".options klu bypass=1 method=gear reltol=1e-4"}
 
 
 def cb(row, inverse=False):
@@ -91,6 +94,7 @@ class March:
         self.level = "vdd"            # the sources' high level: a parameter of the run
         self.seq = "rtl"              # the sequencer's form in this deck
         self.fine = []                # (from, to) ns taken in steps of at most FINE ns
+        self.fine_vdd = None          # the windows only where the run's vdd is above this, V
 
     def edge(self, n):
         return T0 + n * T
@@ -318,7 +322,12 @@ class March:
             n = int(round((b - a) / FINE))
             points += [a + FINE * i for i in range(n + 1)]
         w(f"* no step over {FINE} ns in " + ", ".join(f"{a:.1f} to {b:.1f}" for a, b in sorted(self.fine)) + " ns")
-        body = " ".join(f"{t:.3f}n {i % 2}" for i, t in enumerate(points))
+        if self.fine_vdd is None:
+            body = " ".join(f"{t:.3f}n {i % 2}" for i, t in enumerate(points))
+        else:
+            w(f"* only where vdd is above {self.fine_vdd} V: at a lower vdd every corner moves 1 s on, past the run's end")
+            w(f".param fine_off = {{vdd > {self.fine_vdd} ? 0 : 1}}")
+            body = " ".join(f"{{{t:.3f}e-9 + fine_off}} {i % 2}" for i, t in enumerate(points))
         w(f"Vfine fine 0 PWL({body})")
         w("Rfine fine 0 1meg")
 
@@ -382,6 +391,8 @@ def march_cb():
     m.add()
     # the first 6 ns of each write's clock-low half, where the write assist's done latch flips
     m.fine += [(m.edge(n) + T / 2 - 0.5, m.edge(n) + T / 2 + 6.1) for n, _, _ in m.writes]
+    # the stops came at fs_hot, 1.2 V; at 0.8 V every corner ran through without the windows
+    m.fine_vdd = 1.0
     return m
 
 
@@ -682,12 +693,13 @@ class RetEdge(March):
 
     def read_sample(self, w):
         """Q and RDY at the sample time: bits of the expected word, and RDY high."""
+        w("* a failed measure leaves qs at -1 V and counts no bit; a low Q rests some nV either side of 0 V")
         w("let read_bits = 0")
         for b in range(N):
             compare = "gt" if (self.word >> b) & 1 else "lt"
             w("let qs = -1")
             w(f"meas tran qs find v(q{b}) at={self.sample:.3f}n")
-            w(f"let read_bits = read_bits + (qs {compare} vh) * (qs ge 0)")
+            w(f"let read_bits = read_bits + (qs {compare} vh) * (qs gt -0.5)")
         w("let rs = -1")
         w(f"meas tran rs find v(rdy) at={self.sample:.3f}n")
         w("let read_rdy = rs gt vh")
@@ -862,7 +874,7 @@ def gate_race():
     m = GateRace("gate_race", "gate_race: RET rises tret ns after the rising edge that registers a write of 0xEDCB to "
                  "row 5, after a write of 0x1234 to row 10, CLK held high from that edge if hold = 1; the top cell with "
                  "the core as its loads", [0] * N)
-    m.seq = "gates_gear"
+    m.seq = "gates_gear_tight"
     m.park(3)
     m.old_row, m.old_word = 10, 0x1234
     m.write(m.old_row, m.old_word)

@@ -679,3 +679,39 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   taken whole, the pulse cut 16.9 to 24.9 ns after its edge. Its ff_hot steps were started but not finished in
   that session; the sign-off's whole-circuit rows cover ff_hot at 0, 0.3 and 1 ns, and a hand run of gate_race
   at ff_hot in 0.1 ns steps from -1 to -0.1 ns took the edge only at -0.1 ns.
+
+## Sign-off over the CI's two hours (2026-12-27)
+- Failed: the project's CI run of the circuit above ran out of its 120 min. The blarik sign-off's spec check
+  alone took 6978 s (41 of 41 rows met), and the planted faults were still running when the run was stopped.
+  The local CI run of c095b02 had taken 115 min and 807.9 core-minutes.
+- Cause: the marches' 0.2 ns windows (march_cb 380.9 core-minutes, against 222.2 without them in the run of
+  2009e5a), the wake and RET decks at gear with reltol 1e-4 (wake 94.5, ret_read 80.2, ret_write 61.8), and
+  the order of the runs: the sign-off starts the locked rows' runs first and the project's rows after them, in
+  the order of the rows, so the long RET and wake runs started last.
+- Fix 1: the checkerboard takes its 0.2 ns windows only where vdd is above 1 V (tools/march.py, `fine_vdd`),
+  that is in the two 1.2 V runs, where the stops were. At 0.8 V it ran through at the five corners without
+  them, 512 bits and 16 after the wake each, in 33.4 to 36.0 min with nine runs on the machine, against 51.4
+  min with the windows at ss_cold in the CI run of c095b02 (`signoff sim signoff/blarik.toml march_cb --corner
+  tt,ss_cold,sf_cold,fs_hot,ff_hot --at vdd=0.8`, 2026-12-27). Its figures are those of the deck of 2009e5a:
+  tt wl_glitch_mv 20.352 and wwl_data_gap_ns 4.224 (20.90 and 4.273 with the windows), ss_cold 18.002 and
+  2.036 (18.26 and 2.128; a tenth of the gap's distance to its limit is 0.11 ns), sf_cold 22.538 and 3.932,
+  fs_hot 19.045 and 4.226, ff_hot 22.605 and 5.409: no verdict changed, and each moved by less than a tenth of
+  its distance to the limit.
+- Fix 2: the wake and RET decks run gear at its own reltol, 1e-3; the top-cell race deck keeps 1e-4.
+  - wake, 64 bits at all five corners; wl_wake_mv 4.256 at tt (4.980 with reltol 1e-4, same day) and 5.442 at
+    fs_hot, its worst corner (6.13 in the CI run of c095b02); about 7 min a run against 17.3 min for the old
+    deck at tt (`signoff sim signoff/blarik.toml wake --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=0.8`
+    and the same with the old deck at tt, 2026-12-27). The stop at reltol 1e-3 that the deck writer's comment
+    recorded (at tt, on an earlier form of the deck) did not come back.
+  - ret_read at ss_cold and ff_hot, tpulse 1, 4 and 8: every read returned row 6's word with RDY high, ISO
+    rose to 100.08 to 100.71 % of VDD (100.0 and 100.3 % with reltol 1e-4) and all 256 bits were kept; 6.5 to
+    8.7 min a run, against 13.4 min on average in the CI run of c095b02. ret_write at tret 0, 0.3 and 1: each
+    write taken whole, 240 bits kept; 4.1 to 6.5 min a run, against 10.3 min on average there (`signoff sim
+    signoff/blarik.toml ret_read --corner ss_cold,ff_hot --at tpulse=1,4,8` and `... ret_write --corner
+    ss_cold,ff_hot --at tret=0,0.3,1`, 2026-12-27).
+- Found on the way: the RET read deck counted a bit only where Q measured at least 0 V, meant to leave out a
+  failed measure. At ss_cold, tpulse 4, the eight low bits of row 6's word (0x3C5A, all sixteen right) read
+  -2.1 nV, so read_bits printed 8. A failed measure leaves -1 V, so the deck now counts a bit where Q is above
+  -0.5 V; with reltol 1e-4 the low bits had rested just above 0 V.
+- Fix 3: the project's rows with long runs of their own come first in signoff/blarik.toml (the RET rows, then
+  the wake and controller rows), so the short runs fill the cores at the end.

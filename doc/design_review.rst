@@ -202,4 +202,4 @@ Review of the whole circuit
      - high
      - arbitrated clock gate; RET held until ISO; core RET from ISO
      - rows ret_pulse_*, ret_edge_*; ``make ret_edge``
-     - fixed (CI of c095b02)
+     - fixed (CI of a779861)

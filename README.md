@@ -66,7 +66,7 @@ each, and doc/design-notes.md the failures met on the way.
 ## Results
 
 The figures below come from `signoff run signoff/blarik.toml` and `signoff run signoff/column.toml` in CI
-on a clean clone (2026-12-26, c095b02, 8 cores), which ended SIGNOFF PASS for both. Every row is judged at the five corners of the locked limits (tt, ss_cold,
+on a clean clone (2026-12-27, a779861, 8 cores), which ended SIGNOFF PASS for both. Every row is judged at the five corners of the locked limits (tt, ss_cold,
 ff_hot, sf_cold, fs_hot) unless it says otherwise, and the worst corner is given. "Extracted" means that the
 drawn column is simulated from its extracted netlist (wiring capacitance) and the other cells from their
 schematics.
@@ -85,9 +85,9 @@ schematics.
 | retention current, 0.6 V, every corner | at most 1 uA | 485 nA | ff_hot | extracted | met |
 | write plus read energy, 0.8 V | at most 2 pJ | 1.80 pJ | tt | extracted | met |
 | hold SNM at 0.45 V (stretch) | positive | 181.3 mV | tt | schematic | met |
-| unselected wordline glitch, 0.8 V | at most 80 mV | 24.5 mV | ff_hot | extracted | met |
+| unselected wordline glitch, 0.8 V | at most 80 mV | 22.6 mV | ff_hot | extracted | met |
 | the same at 1.2 V | at most 120 mV | 34.8 mV | ff_hot | extracted | met |
-| WWL low to next data, 0.8 V | at least 1 ns | 2.13 ns | ss_cold | extracted | met |
+| WWL low to next data, 0.8 V | at least 1 ns | 2.04 ns | ss_cold | extracted | met |
 | the same at 1.2 V | at least 1 ns | 6.64 ns | fs_hot | extracted | met |
 | LEN before precharge | at least 0 ns | 1.35 ns | ff_hot | extracted | met |
 | VDDC restored before WWL falls | at least 1 ns | 1.25 ns | fs_hot | schematic | met |
@@ -102,26 +102,25 @@ schematics.
 | ISO after RET | at least 24 ns | 41.9 ns | ff_hot | schematic | met |
 | ISO falls with VDDP above 90 % | at least 90 % | 99.8 % | ff_hot | schematic | met |
 | wake from 0 V, both clock phases | 64 of 64 bits | 64 | every corner | extracted | met |
-| lines during wake | at most 80 mV | 6.13 mV | fs_hot | extracted | met |
+| lines during wake | at most 80 mV | 5.44 mV | fs_hot | extracted | met |
 | model read access against transistors (2 samples) | at most 15 % | 5.69 % | ss_cold | model, extracted | met |
 | bit-failure probability at 0.6 V (stretch) | at most 1e-6 | 2e-19 | sf_cold | model | met |
 | sequencer testbench: failures, cycles | 0, at least 1000 | 0, 1200 | Icarus | RTL | met |
 | sequencer flow: route violations, setup, hold, derate | 0, 0 ns, 0 ns, 5 % | 0, 4.83 ns, 0.12 ns, 5 % | slow, fast | routed | met |
 | DRC, LVS and the layout fault of the column | clean, match, caught | | | drawn | met |
 | the write-path fault (write_wp_tap) | caught | caught | | | met |
-| RET 1 ns after a read's edge for 1, 4 or 8 ns: row 6's word, RDY high, a whole retention cycle, cells kept | 16 bits, RDY high, ISO above 90 %, 256 bits | 16, high, 100.3 %, 256 | ss_cold, ff_hot | extracted | met |
+| RET 1 ns after a read's edge for 1, 4 or 8 ns: row 6's word, RDY high, a whole retention cycle, cells kept | 16 bits, RDY high, ISO above 90 %, 256 bits | 16, high, 100.1 %, 256 | ss_cold, ff_hot | extracted | met |
 | RET 0, 0.3 or 1 ns after a write's edge: the word taken whole, other rows kept | 16 bits, 240 bits | 16, 240 | ss_cold, ff_hot | extracted | met |
 
-The checkerboard at fs_hot, which used to stop inside a write and then as the controller's entry delay ended,
-runs through at 0.8 V and 1.2 V with no step over 0.2 ns through the retention entry and the first 6 ns of
-each write's clock-low half (doc/design-notes.md). doc/datasheet.md is the user guide, with the timing,
-retention and plots.
+The checkerboard at fs_hot, 1.2 V, which used to stop inside a write and then as the controller's entry delay
+ended, runs through with no step over 0.2 ns through the retention entry and the first 6 ns of each write's
+clock-low half; the 1.2 V runs at ff_hot and fs_hot take those windows, the 0.8 V runs run through without
+them (doc/design-notes.md). doc/datasheet.md is the user guide, with the timing, retention and plots.
 
-That CI run took 115 min of wall time and 807.9 simulation core-minutes (the sum of the run folders'
-times, tools/runtime.py): march_cb 380.9 (51.4 min at ss_cold), write_margin 101.0, wake 94.5, ret_read
-80.2, ret_write 61.8. The CI run of 2009e5a took 85 min and 586.6 core-minutes, before the marches' step
-windows, on a faster machine. Each is above the 180 core-minutes that a two-core machine needs, and
-signoff/pending says so.
+That CI run took 64 min of wall time and 466.9 simulation core-minutes (the sum of the run folders' times,
+tools/runtime.py): march_cb 234.0 (29.2 to 31.5 min a run at 0.8 V, 41.2 and 44.0 min at 1.2 V),
+write_margin 72.6, ret_read 36.1, wake 32.8, ret_write 28.5. That is above the 180 core-minutes that a
+two-core machine needs, and signoff/pending says so.
 
 ## Use
 

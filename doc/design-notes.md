@@ -715,3 +715,11 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   -0.5 V; with reltol 1e-4 the low bits had rested just above 0 V.
 - Fix 3: the project's rows with long runs of their own come first in signoff/blarik.toml (the RET rows, then
   the wake and controller rows), so the short runs fill the cores at the end.
+- Shown by: the CI run of a779861 on a clean clone (8 cores, 2026-12-27) ended SIGNOFF PASS for both
+  configurations, 41 of 41 rows and the three planted faults, in 64 min and 466.9 core-minutes: march_cb 234.0
+  (29.2 to 31.5 min a run at 0.8 V, 41.2 and 44.0 min at 1.2 V), write_margin 72.6, ret_read 36.1, wake 32.8,
+  ret_write 28.5. The blarik spec check took 3461 s. Every row's worst figure is that of the CI run of
+  c095b02, to the README's precision, except those of the decks changed here: wl_glitch 22.6 mV (24.5),
+  wwl_data_gap 2.04 ns (2.13), wl_wake_mv 5.44 mV (6.13), ret_pulse_cycle 100.08 % (100.3). This machine ran
+  faster than the one of c095b02: write_margin's unchanged deck took 72.6 core-minutes against 101.0. The
+  sign-off is still over the 180 core-minutes of a two-core machine (signoff/pending, signoff_time).

@@ -12,12 +12,12 @@ sys.path.insert(0, str(ROOT / "tools"))
 import march  # noqa: E402
 
 
-def pwl(node, points, level=0.8):
-    """A source from (time in ns, 0 or 1) points, with 100 ps edges."""
+def pwl(node, points, level=0.8, low=0.0):
+    """A source from (time in ns, 0 or 1) points, with 100 ps edges; a 0 sits at LOW volts."""
     body = [(0.0, points[0][1])]
     for t, v in points[1:]:
         body += [(t, body[-1][1]), (t + 0.1, v)]
-    return f"V{node} {node} 0 PWL(" + " ".join(f"{t:.3f}n {v * level}" for t, v in body) + ")"
+    return f"V{node} {node} 0 PWL(" + " ".join(f"{t:.3f}n {v * level if v else low}" for t, v in body) + ")"
 
 
 def word_points(before, after, at, bit):
@@ -100,12 +100,15 @@ def test_gate_race_fails_a_mixed_row_and_a_second_pulse(tmp_path):
     assert values.get("taken") == 0 and values.get("whole") == 0, log[-3000:]
 
 
-def read_deck(tmp_path, word, rdy):
-    """The read sample on sources: Q holds WORD and RDY holds RDY from 1 ns before the sample time."""
+def read_deck(tmp_path, word, rdy, low=0.0, missing=()):
+    """The read sample on sources: Q holds WORD and RDY holds RDY from 1 ns before the sample time; a low Q sits
+    at LOW volts, and the bits in MISSING have no Q node, so their measure fails."""
     m = march.ret_read()
     lines = ["* read sample: sources in place of the memory", "Vsupref supref 0 0.8", "Rsupref supref 0 1meg"]
     for b in range(march.N):
-        lines.append(pwl(f"q{b}", [(0.0, 1 - ((word >> b) & 1)), (m.sample - 1, (word >> b) & 1)]))
+        if b in missing:
+            continue
+        lines.append(pwl(f"q{b}", [(0.0, 1 - ((word >> b) & 1)), (m.sample - 1, (word >> b) & 1)], low=low))
     lines.append(pwl("rdy", [(0.0, 0), (m.sample - 1, rdy)]))
     lines.append(".control")
     lines.append(f"tran 0.05n {m.sample + 3:.3f}n 0 0.2n")
@@ -128,3 +131,14 @@ def test_read_sample_counts_the_word_and_rdy(tmp_path):
     print("three bits wrong")
     _, (values, log) = read_deck(tmp_path, m.word ^ 0x0109, 1)
     assert values.get("read_bits") == 13, log[-3000:]
+
+
+def test_read_sample_counts_a_low_q_just_below_0_v_and_not_a_failed_measure(tmp_path):
+    print("the low bits of the word at -2.1 nV, as the run at ss_cold, tpulse 4 gave them")
+    m = march.ret_read()
+    _, (values, log) = read_deck(tmp_path, m.word, 1, low=-2.1e-9)
+    assert values.get("read_bits") == 16, log[-3000:]
+
+    print("no Q node for bits 1 (a 1 of the word) and 0 (a 0): their measures fail and count nothing")
+    _, (values, log) = read_deck(tmp_path, m.word, 1, missing=(0, 1))
+    assert values.get("read_bits") == 14, log[-3000:]

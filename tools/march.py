@@ -34,7 +34,7 @@ SEQ["gates_gear_tight"] = SEQ["gates"]
 
 # solver settings: plain Newton from zero sends the PSP models to NaN on some draws, so the operating point
 # starts with gmin stepping; the plain trapezoidal rule (the damped one, xmu 0.45, stopped at four corners of
-# the checkerboard); the gate netlist waking from retention needs gear, which at its own reltol (1e-3) ran the
+# the checkerboard); the gate netlist powering up or waking needs gear, which at its own reltol (1e-3) ran the
 # wake and RET decks through at their corners in about half the time of reltol 1e-4 (doc/design-notes.md,
 # sign-off over the CI's two hours); the top-cell race deck keeps 1e-4, with which doc/ret_edge.md was made
 OPTIONS = {"rtl": ".options klu bypass=1 noopiter", "gates": ".options klu bypass=1 noopiter",

@@ -113,7 +113,7 @@ adds up to one clock period.
 | retention current | 485 nA | ff, 85 C, 0.6 V (worst corner, the same run) |
 | ISO after RET | 27.9 ns to 96.2 ns | ff -20 C 1.2 V to ss 85 C 0.8 V, pwrctl bench |
 | ISO after wake | 6.5 ns to 23.9 ns | ff -20 C 1.2 V to ss -20 C 0.8 V, pwrctl bench |
-| RET ahead of an edge that must take no access | at least 1 ns | the last edge taken came 0.75 ns after RET at ss, -20 C, 0.8 V (`make ret_edge`, 50 ps steps) and 0.1 ns after it at ff, 85 C, 1.2 V (gate_race in 0.1 ns steps, by hand), 2026-12-26 |
+| RET ahead of an edge that must take no access | at least 1 ns | the last edge taken came 0.75 ns after RET at ss, -20 C, 0.8 V (`make ret_edge`, 50 ps steps) and 0.15 ns after it at ff, 85 C, 1.2 V (the same, 2026-12-27) |
 | tmin, the longest gated pulse while RET is high | 11.6 ns (sf, -20 C, 1.2 V) to 33.4 ns (ss, 85 C, 0.8 V) | CLK held high after the edge, gate_race bench (the bench's part of `make crossings`, 2026-12-26) |
 | VDDP drop during a row write | 4.97 % | tt and ff, 85 C, 1.2 V (worst), pwrctl bench |
 

@@ -679,6 +679,11 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   taken whole, the pulse cut 16.9 to 24.9 ns after its edge. Its ff_hot steps were started but not finished in
   that session; the sign-off's whole-circuit rows cover ff_hot at 0, 0.3 and 1 ns, and a hand run of gate_race
   at ff_hot in 0.1 ns steps from -1 to -0.1 ns took the edge only at -0.1 ns.
+  `make ret_edge` then ran whole on this circuit (2026-12-27; gate_race is unchanged, at reltol 1e-4), so
+  doc/ret_edge.md now has its ff_hot steps too: RET 0.2 ns or more before the edge took no access, and from
+  0.15 ns before it to 1 ns after it (50 ps steps) every write was taken whole, its GCLK pulse at least 10.03 ns
+  wide and at most 0.139 ns late. The ss_cold, held-clock and release runs gave the figures of 2026-12-26; 267
+  runs, none failed.
 
 ## Sign-off over the CI's two hours (2026-12-27)
 - Failed: the project's CI run of the circuit above ran out of its 120 min. The blarik sign-off's spec check

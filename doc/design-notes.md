@@ -728,3 +728,6 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   wwl_data_gap 2.04 ns (2.13), wl_wake_mv 5.44 mV (6.13), ret_pulse_cycle 100.08 % (100.3). This machine ran
   faster than the one of c095b02: write_margin's unchanged deck took 72.6 core-minutes against 101.0. The
   sign-off is still over the 180 core-minutes of a two-core machine (signoff/pending, signoff_time).
+- The CI run of dbc3ed2 (clean clone, 2026-12-27, its first 25 min sharing the machine with the last runs of
+  `make ret_edge`) also ended SIGNOFF PASS for both, with 166 tests, in 83 min and 609.3 core-minutes; its
+  blarik spec check took 4523 s.

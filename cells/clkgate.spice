@@ -2,10 +2,12 @@
 .subckt clkgate CLK RET ISO GCLK REQ VDD VSS
 
 * Always on. An arbiter decides between CLK's rising edge and the stop request, so GCLK gives whole
-* pulses or none: a pulse that has started is ended by a stop only once it has lasted tmin, and
-* the gate is re-armed only at a falling edge of CLK. Everything that CLK reaches is static while
-* RET, REQ or ISO is high. PMOS that are off in retention are long, NMOS minimum length: this
-* kit's NMOS leak least there.
+* pulses or none. The edge's request is held inside the gate until the arbiter has decided, so a
+* late decision gives a whole pulse, at least tw wide, never one that CLK's fall cuts short. A
+* pulse that has started is ended by a stop only once it has lasted tmin, and the gate is re-armed
+* only at a falling edge of CLK. Everything that CLK reaches is static while RET, REQ or ISO is
+* high. PMOS that are off in retention are long, NMOS minimum length: this kit's NMOS leak least
+* there.
 
 * isob = /ISO
 XIp isob ISO VDD VDD sg13_lv_pmos w=0.15u l=0.3u ng=1
@@ -41,11 +43,14 @@ XAn3 a2    seen VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XBp seen seenb VDD VDD sg13_lv_pmos w=0.15u l=0.3u ng=1
 XBn seen seenb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* rearm = NOR2(seenb, CLK): a falling edge of CLK after it
+* rearm = NOR3(seenb, CLK, h): a falling edge of CLK after it, once the held request has cleared,
+* so that the stop is released only after x1's hold has let go
 XEp1 e1    seenb VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1
-XEp2 rearm CLK   e1  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XEp2 e2    CLK   e1  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XEp3 rearm h     e2  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XEn1 rearm seenb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XEn2 rearm CLK   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XEn3 rearm h     VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * en = ok.(rearm + en); enb = /en is the stop request to the arbiter
 XFp1 enb ok    VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -57,24 +62,49 @@ XFn3 f2  en    VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XGp en enb VDD VDD sg13_lv_pmos w=0.15u l=0.3u ng=1
 XGn en enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* arbiter, x1 = NAND3(CLK, tb, x2) and x2 = NAND2(enb, x1)
-* The first of CLK rising and enb rising to pull its node low wins and holds the other off.
-XX1p1 x1 CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* arbiter, x1 = NAND3(CLK + h.a, tb, x2) and x2 = NAND2(enb, x1)
+* The first of CLK rising and enb rising to pull its node low wins and holds the other off. h.a
+* holds the edge's request after CLK falls until the arbiter has decided (a falls once GCLK has
+* lasted tw or the stop has won), so CLK's fall never withdraws a request that is still being
+* decided. Each stack has its regenerating device at the bottom, its source on VSS.
+* pull-up: h and a on the supply side keep x0 charged through the high phase, so CLK's fall lifts
+* x1 through one device: 0.6u each, GCLK's fall 1.39 ns after CLK's (ss -20 C, 0.8 V)
+XX1p4 x0 h   VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XX1p5 x0 a   VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XX1p1 x1 CLK x0  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XX1p2 x1 tb  VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XX1p3 x1 x2  VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* CLK's NMOS carries GCLK's rise; the hold pair, at half its width, only keeps x1 down after CLK falls
 XX1n1 x1 CLK m1  VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XX1n2 m1 x2  m2  VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XX1n3 m2 tb  VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XX1n4 x1 h   m0  VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XX1n5 m0 a   m1  VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XX1n3 m1 tb  m2  VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XX1n2 m2 x2  VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 XX2p1 x2 enb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
 XX2p2 x2 x1  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
-XX2n1 x2 x1  m3  VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
-XX2n2 m3 enb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XX2n2 x2 enb m3  VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
+XX2n1 m3 x1  VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 
-* metastability filter, g1 = x2 while x1 is low
-* The PMOS conducts only once x2 - x1 exceeds its threshold, so g1 stays low while the arbiter
-* is undecided: a late edge, never a runt.
+* contention pull-ups: on only while both requests are up and neither side has won (x1's while the
+* stop is requested and GCLK is low, x2's while the edge's request is held and g2 is low)
+* At ss -20 C, 0.8 V a CMOS pair balances near 0.4 V, where this kit's NMOS carry about 20 nA/um,
+* and it takes about 3 ns for each factor of e. Lifting both nodes toward VDD puts the balance where
+* the NMOS carry microamps: about 0.1 ns for each factor of e. 0.3u pairs against the 0.8u and 0.4u
+* stacks; the current flows only for the nanoseconds of a race.
+XE1p1 pe1 en   VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XE1p2 x1  GCLK pe1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XE2p1 pe2 g2   VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XE2p2 x2  hb   pe2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* metastability filters, g1 = x2 while x1 is low (the edge granted) and g2 = x1 while x2 is low
+* (the stop granted)
+* Each PMOS conducts only once the difference of the two nodes exceeds its threshold, so g1 and g2
+* stay low while the arbiter is undecided: a late edge, never a runt.
 XMp g1 x1 x2  VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
 XMn g1 x1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* g2 drives two gates only: minimum size
+XSp g2 x2 x1  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XSn g2 x2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * GCLK drives the sequencer's two clock buffers and their wire, about 15 fF
 XCp1 g1b g1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
@@ -82,6 +112,35 @@ XCn1 g1b g1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 * 0.15u fingers: a third of the leakage per um of a wide PMOS
 XCp2 GCLK g1b VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
 XCn2 GCLK g1b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+
+* ---- the held request: done once GCLK has lasted tw, or once the stop has won
+* wd = GCLK through two inverters of L 0.5u: with the loop back through a, h.a and x1, a pulse
+* granted after CLK has fallen lasts tw, 2.39 ns at ss -20 C, 0.8 V (more than twice the kit
+* flip-flop's narrowest pulse, 0.42 ns there)
+XW1p w1 GCLK VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
+XW1n w1 GCLK VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+XW2p wd w1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
+XW2n wd w1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+* a = NOR2(g2, wd): the request is not done yet
+XNp1 n1 g2 VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1
+XNp2 a  wd n1  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNn1 a  g2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XNn2 a  wd VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* h = MAJ(CLK, a, h): set by CLK while not done, cleared once CLK is low and the request done; hb = /h
+* A majority gate, not a ratioed latch: it holds without a fight at every corner. Off in retention
+* (a low), with CLK on inner devices only, so a running clock switches no node there.
+XHMn1 hb  CLK hm1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XHMn2 hm1 a   VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XHMn3 hb  CLK hm2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XHMn4 hb  a   hm2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XHMn5 hm2 h   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XHMp1 hp1 CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XHMp2 hb  a   hp1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XHMp3 hp2 h   VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XHMp4 hb  CLK hp2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XHMp5 hb  a   hp2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XHIp h hb VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1
+XHIn h hb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ---- tmin, GCLK high to gd rising
 * The node charges through a long PMOS into an NMOS gate while GCLK is high and clears at once

@@ -284,15 +284,23 @@ ff 85 C, 1.2 V (75.1 to 79.5 nA, a settled transient of the assist alone, 2026-1
 | REQ | out, active high | RET held until ISO has risen, to the retention controller |
 | VDD, VSS | supply | always on |
 
-The gate sits on VDD and is built of five parts:
+The gate sits on VDD and is built of six parts:
 
 - REQ = RET + REQ . /ISO holds a RET pulse of any width until the controller has raised ISO.
 - The stop request en is low while RET, REQ or ISO is high. It is set again only by rearm, which is high
-  once CLK has been high and then low with all three low, so re-arming happens at a falling edge of CLK.
-- The arbiter is a pair of cross-coupled NANDs: x1 = NAND3(CLK, /cut, x2) and x2 = NAND2(/en, x1).
-  Whichever of CLK rising and /en rising pulls its node low first holds the other off.
-- A filter PMOS with its source on x2 and its gate on x1 drives GCLK (through two inverters). It conducts
-  only once x2 - x1 exceeds a threshold, so GCLK stays low while the arbiter is undecided.
+  once CLK has been high and then low with all three low and the held request cleared, so re-arming
+  happens at a falling edge of CLK.
+- The arbiter is a pair of cross-coupled NANDs: x1 = NAND3(CLK + h . a, /cut, x2) and x2 = NAND2(/en, x1).
+  Whichever of CLK rising and /en rising pulls its node low first holds the other off. While both
+  requests are up and neither has won, a small PMOS pair lifts each node toward VDD, so the pair balances
+  near 0.5 to 0.6 V at ss -20 C, 0.8 V, where its NMOS carry microamps, instead of near 0.4 V, where they
+  carry tens of nanoamps.
+- Two filter PMOS, each with its source on one node and its gate on the other, give g1 (the edge granted),
+  which drives GCLK through two inverters, and g2 (the stop granted). Each conducts only once the two nodes
+  differ by a threshold, so both stay low while the arbiter is undecided.
+- The held request: h = MAJ(CLK, a, h) is set by CLK's rise and a = NOR(g2, GCLK delayed) says that the
+  request is not done. h . a keeps x1's request after CLK falls until GCLK has lasted tw or the stop has
+  won, so a decision that comes late gives a whole pulse, never one cut by CLK's fall.
 - cut ends a pulse that has been high for tmin while the stop is requested, for a CLK that stays high. tmin
   comes from one stage like the controller's entry delay, which charges its node while GCLK is high and
   clears it when GCLK falls.
@@ -302,9 +310,12 @@ that runs through retention switches no internal node and draws no current.
 
 | devices | size | reason |
 |---|---|---|
-| arbiter NAND3 NMOS | 0.8u, three in series | CLK to GCLK in 0.12 ns (ff -20 C, 1.2 V) to 0.84 ns (ss -20 C, 0.8 V) with no stop request near the edge (gate_race at every process, -20 C and 85 C, 0.8 V and 1.2 V, 2026-12-26) |
+| arbiter NAND3 NMOS | 0.8u, three in series; the hold pair 0.4u | CLK to GCLK in 0.94 ns at ss -20 C, 0.8 V with no stop request near the edge (gate_balance, RET after the edge, 2026-12-27); the hold pair only keeps x1 down after CLK falls |
+| x1's pull-up | 0.6u: h and a in parallel on the supply side, CLK next to x1 | x0 stays charged through the high phase, so CLK's fall lifts x1 through one device |
+| contention pull-ups | two 0.3u PMOS in series on each node | on only during a race; they move the balance to where the NMOS conduct (regeneration about 15 ps for each factor of e at ss -20 C, 0.8 V, against about 3 ns without them) |
 | arbiter NAND2 PMOS, filter PMOS | 0.6u as 0.15u fingers | they carry GCLK's rise through x2 |
 | GCLK driver | PMOS 1.2u as 0.15u fingers, NMOS 0.6u | the sequencer's two clock buffers and their wire, about 15 fF |
+| tw delay | two inverters of 0.15u/0.5u | a pulse granted after CLK has fallen lasts 2.39 ns at ss -20 C, 0.8 V, over twice the flip-flop's narrowest (flop_pulse, 0.42 ns) |
 | tmin charging PMOS | 0.15u/4u into a 3u x 1.2u NMOS gate | tmin outlasts the 10 ns high phase at every corner, so a stop cuts a pulse only when CLK stays high |
 | logic off in retention | PMOS 0.15u to 0.3u at L 0.3u, NMOS minimum length | leakage |
 

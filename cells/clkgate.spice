@@ -68,7 +68,7 @@ XGn en enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * lasted tw or the stop has won), so CLK's fall never withdraws a request that is still being
 * decided. Each stack has its regenerating device at the bottom, its source on VSS.
 * pull-up: h and a on the supply side keep x0 charged through the high phase, so CLK's fall lifts
-* x1 through one device: 0.6u each, GCLK's fall 1.39 ns after CLK's (ss -20 C, 0.8 V)
+* x1 through one device, 0.6u each: with CLK on the supply side GCLK fell 1.1 ns later at ss -20 C
 XX1p4 x0 h   VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XX1p5 x0 a   VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XX1p1 x1 CLK x0  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -87,10 +87,10 @@ XX2n1 m3 x1  VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 
 * contention pull-ups: on only while both requests are up and neither side has won (x1's while the
 * stop is requested and GCLK is low, x2's while the edge's request is held and g2 is low)
-* At ss -20 C, 0.8 V a CMOS pair balances near 0.4 V, where this kit's NMOS carry about 20 nA/um,
-* and it takes about 3 ns for each factor of e. Lifting both nodes toward VDD puts the balance where
-* the NMOS carry microamps: about 0.1 ns for each factor of e. 0.3u pairs against the 0.8u and 0.4u
-* stacks; the current flows only for the nanoseconds of a race.
+* At ss -20 C, 0.8 V a CMOS pair balances near 0.4 V, where this kit's NMOS carry about 20 nA/um, and
+* a decision there came up to 10 ns late. Lifting both nodes toward VDD puts the balance near 0.5 to
+* 0.6 V, where they carry microamps: at most 3.44 ns late there. 0.3u pairs against the 0.8u and
+* 0.4u stacks; the current flows only for the nanoseconds of a race.
 XE1p1 pe1 en   VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XE1p2 x1  GCLK pe1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XE2p1 pe2 g2   VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -115,8 +115,8 @@ XCn2 GCLK g1b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * ---- the held request: done once GCLK has lasted tw, or once the stop has won
 * wd = GCLK through two inverters of L 0.5u: with the loop back through a, h.a and x1, a pulse
-* granted after CLK has fallen lasts tw, 2.39 ns at ss -20 C, 0.8 V (more than twice the kit
-* flip-flop's narrowest pulse, 0.42 ns there)
+* granted after CLK has fallen lasts tw, at least 1.95 ns at ss -20 C, 0.8 V (more than twice the
+* kit flip-flop's narrowest pulse, 0.42 ns there)
 XW1p w1 GCLK VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
 XW1n w1 GCLK VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
 XW2p wd w1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1

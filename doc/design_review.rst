@@ -203,3 +203,9 @@ Review of the whole circuit
      - arbitrated clock gate; RET held until ISO; core RET from ISO
      - rows ret_pulse_*, ret_edge_*; ``make ret_edge``
      - fixed (CI of a779861)
+   * - R4-1a
+     - RET at the arbiter's balance point: a late decision cut short by CLK's fall
+     - high
+     - edge request held until decided; contention pull-ups
+     - rows gate_balance_*, flop_pulse_narrow
+     - fixed (gate_balance, ss_cold and ff_hot, 2026-12-27)

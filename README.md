@@ -55,7 +55,7 @@ flow routed it.
 | rowdec | cells/rowdec.spice | decoder and wordline drivers on VDDP; NMOS clamps on ISO hold every WWL, RWL and HFLT low |
 | wassist | cells/wassist.spice | self-timed write pulse on VDDP: CLR, FLT, WP active high, resting low; blocked by ISO; a started pulse completes |
 | pwrctl | cells/pwrctl.spice | always-on retention controller: ISO after REQ, the VDDP switch and its decoupling |
-| clkgate | cells/clkgate.spice | always-on clock gate: holds RET as REQ until ISO rises; an arbiter passes each CLK pulse whole or not at all; re-armed only at a falling edge of CLK |
+| clkgate | cells/clkgate.spice | always-on clock gate: holds RET as REQ until ISO rises; an arbiter passes each CLK pulse whole or not at all, holding the edge's request until it has decided; re-armed only at a falling edge of CLK |
 | column | cells/column.spice, layout/column.py | the drawn core: 16 cells, one header, the write driver and the read periphery |
 | array, core, blarik | cells/array.spice, core.spice, blarik.spice | wiring, the sequencer's buffers, the core's RET buffer (driven by ISO) and the output isolation |
 | seq | rtl/seq.sv | the cycle: registers at the rising edge (write wins); wordline, sense or write drivers while the clock is low; precharge at all other times |
@@ -130,7 +130,7 @@ The main job, the checkerboard march on the whole circuit at the typical corner 
     make march
 
 The tests (the margin extractor, the model, the sequencer's netlist and synthesis, the march guard, the RET
-decks' measures, the layout rules, the sweep reports, the run-time report):
+decks' measures, the balance bench's bisection and judging, the layout rules, the sweep reports, the run-time report):
 
     make test
 

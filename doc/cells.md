@@ -310,12 +310,12 @@ that runs through retention switches no internal node and draws no current.
 
 | devices | size | reason |
 |---|---|---|
-| arbiter NAND3 NMOS | 0.8u, three in series; the hold pair 0.4u | CLK to GCLK in 0.94 ns at ss -20 C, 0.8 V with no stop request near the edge (gate_balance, RET after the edge, 2026-12-27); the hold pair only keeps x1 down after CLK falls |
+| arbiter NAND3 NMOS | 0.8u, three in series; the hold pair 0.4u | CLK to GCLK in 0.94 ns at ss -20 C, 0.8 V and 0.14 ns at ff 85 C, 1.2 V with RET after the edge (gate_balance, 2026-12-27); the hold pair only keeps x1 down after CLK falls |
 | x1's pull-up | 0.6u: h and a in parallel on the supply side, CLK next to x1 | x0 stays charged through the high phase, so CLK's fall lifts x1 through one device |
-| contention pull-ups | two 0.3u PMOS in series on each node | on only during a race; they move the balance to where the NMOS conduct (regeneration about 15 ps for each factor of e at ss -20 C, 0.8 V, against about 3 ns without them) |
+| contention pull-ups | two 0.3u PMOS in series on each node | on only during a race; they move the balance to where the NMOS conduct: with RET bisected to within 0.5 fs of the balance point GCLK came at most 3.44 ns after CLK at ss -20 C, 0.8 V (gate_balance, 2026-12-27) |
 | arbiter NAND2 PMOS, filter PMOS | 0.6u as 0.15u fingers | they carry GCLK's rise through x2 |
 | GCLK driver | PMOS 1.2u as 0.15u fingers, NMOS 0.6u | the sequencer's two clock buffers and their wire, about 15 fF |
-| tw delay | two inverters of 0.15u/0.5u | a pulse granted after CLK has fallen lasts 2.39 ns at ss -20 C, 0.8 V, over twice the flip-flop's narrowest (flop_pulse, 0.42 ns) |
+| tw delay | two inverters of 0.15u/0.5u | with CLK high for only 1.5 ns, a pulse granted after CLK had fallen lasted at least 1.95 ns at ss -20 C, 0.8 V (gate_balance with thigh 1.5, 2026-12-27), over twice the flip-flop's narrowest (flop_pulse, 0.42 ns) |
 | tmin charging PMOS | 0.15u/4u into a 3u x 1.2u NMOS gate | tmin outlasts the 10 ns high phase at every corner, so a stop cuts a pulse only when CLK stays high |
 | logic off in retention | PMOS 0.15u to 0.3u at L 0.3u, NMOS minimum length | leakage |
 

@@ -62,7 +62,7 @@ next read.
 | read wordline rise to Q | 3.91 ns (ss, -20 C, 0.8 V), 4.86 ns worst of 20 mismatch samples | extracted column |
 | sequencer read enable to Q | 5.92 ns (ss, -20 C, 0.8 V), 6.93 ns worst of 20 mismatch samples | extracted column, read_access bench |
 | Q valid | by 2 ns after the rising edge that ends the read cycle | every whole-circuit march samples Q there |
-| CLK to the sequencer's clock | 0.12 ns (ff, -20 C, 1.2 V) to 0.84 ns (ss, -20 C, 0.8 V); up to 1.76 ns when RET rises 0.75 ns before the edge (ss, -20 C, 0.8 V) | the clock gate, gate_race bench at every process, -20 C and 85 C, 0.8 V and 1.2 V (the bench's part of `make crossings`, 2026-12-26), and `make ret_edge` |
+| CLK to the sequencer's clock | 0.94 ns (ss, -20 C, 0.8 V) and 0.14 ns (ff, 85 C, 1.2 V) with RET after the edge; up to 3.44 ns and 0.40 ns when RET rises at the clock gate's balance point, 0.599 ns and 0.099 ns before the edge | the clock gate with the sequencer in the kit's cells, gate_balance bench (`signoff sim signoff/blarik.toml gate_balance --corner ss_cold,ff_hot --at thigh=10`, 2026-12-27) |
 
 The static timing uses the kit's standard-cell libraries, which stop at 1.08 V, and it does not include the
 clock gate in front of the sequencer, whose delay adds to the hold time at the CLK pin. Timing at 0.8 V comes
@@ -84,9 +84,16 @@ it is taken whole or not at all. So raise RET after the edge of the last access 
 1 ns before the first edge that must not take one.
 
 The clock gate passes each CLK pulse whole or not at all. An arbiter decides between CLK's rising edge and
-the retention request, so an edge can come late while the arbiter resolves, but never as a runt. Once RET is
-up, the gated clock stops at the end of the current high phase. If CLK stays high, the gate ends the pulse
-tmin after its rising edge, and the access still completes before ISO rises.
+the retention request, and it holds the edge's request until it has decided, so a decision that comes late
+gives a late pulse that is still whole, never a runt or a pulse that CLK's fall cuts short. With RET bisected
+to within 0.5 fs of the arbiter's balance point, every GCLK pulse was whole, the narrowest 7.56 ns wide, the
+latest 3.44 ns after CLK (ss, -20 C, 0.8 V; 9.74 ns and 0.40 ns at ff, 85 C, 1.2 V), and the sequencer took
+each write whole or not at all. With CLK high for only 1.5 ns at that edge, so that a late edge is granted
+after CLK has fallen, the narrowest pulse was 1.95 ns: the gate holds a granted pulse for at least tw,
+more than twice the 0.42 ns that the sequencer's flip-flop needs there (the gate_balance and flop_pulse
+benches, 2026-12-27). Once RET is up, the gated clock stops at the end of the current high phase. If CLK
+stays high, the gate ends the pulse tmin after its rising edge, and the access still completes before ISO
+rises.
 
 The controller raises ISO after its entry delay, after the sample point of a read registered just before RET,
 and then turns the switch off, 0.9 ns to 5.1 ns after ISO. Q and RDY are forced low while ISO is high. VDD
@@ -113,8 +120,8 @@ adds up to one clock period.
 | retention current | 485 nA | ff, 85 C, 0.6 V (worst corner, the same run) |
 | ISO after RET | 27.9 ns to 96.2 ns | ff -20 C 1.2 V to ss 85 C 0.8 V, pwrctl bench |
 | ISO after wake | 6.5 ns to 23.9 ns | ff -20 C 1.2 V to ss -20 C 0.8 V, pwrctl bench |
-| RET ahead of an edge that must take no access | at least 1 ns | the last edge taken came 0.75 ns after RET at ss, -20 C, 0.8 V (`make ret_edge`, 50 ps steps) and 0.15 ns after it at ff, 85 C, 1.2 V (the same, 2026-12-27) |
-| tmin, the longest gated pulse while RET is high | 11.6 ns (sf, -20 C, 1.2 V) to 33.4 ns (ss, 85 C, 0.8 V) | CLK held high after the edge, gate_race bench (the bench's part of `make crossings`, 2026-12-26) |
+| RET ahead of an edge that must take no access | at least 1 ns | the clock gate's balance point lies 0.599 ns before the edge at ss, -20 C, 0.8 V and 0.099 ns before it at ff, 85 C, 1.2 V (gate_balance, 2026-12-27) |
+| tmin, the longest gated pulse while RET is high | 11.6 ns (sf, -20 C, 1.2 V) to 33.4 ns (ss, 85 C, 0.8 V) | CLK held high after the edge, gate_race bench (the bench's part of `make crossings`, 2026-12-26), on the clock gate before its request was held; the tmin stage and the cut are the same |
 | VDDP drop during a row write | 4.97 % | tt and ff, 85 C, 1.2 V (worst), pwrctl bench |
 
 The ISO and switch figures come from `signoff sim signoff/blarik.toml pwrctl --corner

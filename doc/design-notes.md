@@ -731,3 +731,46 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
 - The CI run of dbc3ed2 (clean clone, 2026-12-27, its first 25 min sharing the machine with the last runs of
   `make ret_edge`) also ended SIGNOFF PASS for both, with 166 tests, in 83 min and 609.3 core-minutes; its
   blarik spec check took 4523 s.
+
+## The clock gate cut late decisions short at its balance point (2026-12-27)
+
+- What failed: with RET a few femtoseconds from the arbiter's balance point against CLK's rising edge, the
+  clock gate passed runts and pulses of any width; the gate-alone deck below gave a pulse of 0.69 V peak, 0.54
+  ns wide, 10.46 ns after CLK at ss_cold. The gate_balance bench on the clock gate of 5a2c992 (RET bisected to
+  within 0.5 fs, the sequencer in the kit's cells on GCLK; `signoff sim signoff/blarik.toml gate_balance
+  --corner ss_cold --at thigh=10` in a worktree of 5a2c992 with this bench, 2026-12-27): every run gave GCLK
+  absent or above 90 % and the sequencer took each write whole or not at all, but near the balance point, 0.695
+  ns before the edge, GCLK rose 10.17 ns after CLK, as CLK fell, and was above 90 % for only 0.653 ns:
+  bal_width_ns 0.653 against the row's 1 ns, so gate_balance_width fails there. The outcome flipped between RET
+  694.649 and 694.656 ps before the edge, and the run on the untaken side gave a 38 mV bump on GCLK.
+- Cause: x1 = NAND3(CLK, /cut, x2) granted the edge only while CLK was high, so a decision that came after
+  CLK's fall was cut to whatever was left of the high phase. At ss -20 C, 0.8 V the NAND pair balanced near 0.4
+  V, where the kit's NMOS carry about 20 nA/um (0.022 uA for 1 um at 0.4 V, against 6.4 uA at 0.6 V, an
+  operating point of one device at ss_cold, 2026-12-27), so it regenerated at about 1 ns for each factor of e,
+  and decisions came as late as CLK's fall at 10 ns.
+- Attempt 1, the request held alone: x1 = NAND3(CLK + h, /cut, x2), with h = MAJ(CLK, a, h) and a = NOR(g2,
+  GCLK delayed). No pulse was cut, but with CLK low the pair regenerated at about 3 ns for each factor of e,
+  and near the balance GCLK came 11 to 17 ns late, then at CLK's next rising edge, 22 ns late (a deck of the
+  gate alone, CLK and RET through buf_4, 15 fF on GCLK, 5 ps steps, run while designing and not kept).
+- Attempt 2, the fix: two PMOS in series on each node, on only while both requests are up and neither side has
+  won, lift the balance to 0.5 to 0.6 V, where the NMOS conduct: the same deck gave GCLK at most 1.80 ns late,
+  rising about 0.02 ns later for each halving of RET's distance to the balance.
+- On the way: x1's pull-up first had CLK on the supply side and h in series, and GCLK fell 2.45 ns after CLK at
+  ss_cold (1.18 ns before); with a beside h, 1.72 ns; with h and a in parallel on the supply side and CLK next
+  to x1, 1.39 ns, and it rises 1.04 ns after CLK (0.94 ns before), all in the gate-alone deck with RET held
+  low. In the gate_balance bench, with RET after the edge, GCLK rises 0.94 ns after CLK at ss_cold (0.84 ns on
+  the earlier gate).
+- rearm now waits for h to clear, so that the stop is released only after the hold has let go.
+- Shown by: gate_balance at ss_cold and ff_hot (`signoff sim signoff/blarik.toml gate_balance --corner
+  ss_cold,ff_hot --at thigh=10`, 2026-12-27): 24 runs each, no runt, no mixed write, the arbiter decided in
+  every run, last interval 0.48 fs; at ss_cold the balance point 0.599 ns before the edge, the narrowest pulse
+  7.56 ns above 90 %, the latest 3.44 ns after CLK (0.94 ns with RET after the edge); at ff_hot 0.099 ns, 9.74
+  ns and 0.40 ns (0.14 ns). The lateness grew from 1.66 ns 36 ps from the balance point to 2.54 ns 0.3 ps from
+  it and then stayed at 3.44 ns: about 0.2 ns for each factor of e in this deck with its 20 ps steps; the
+  gate-alone deck with 5 ps steps gave at most 1.80 ns. With CLK high for only 1.5 ns at the edge under test
+  (`--corner ss_cold --at thigh=1.5`), where a late edge is granted after CLK has fallen: 24 runs, every pulse
+  whole and at least 1.95 ns wide, the latest 4.54 ns after CLK, each write whole or not taken.
+- The kit flip-flop's narrowest clock pulse, which the width row is held to: 0.421 ns, taking a 1 and a 0 and
+  settled 2.5 ns after the edge (`signoff sim signoff/blarik.toml flop_pulse --corner ss_cold`, 2026-12-27).
+- Not run again on this gate: `make ret_edge` (doc/ret_edge.md, about 11 core-hours), `make crossings`
+  (doc/crossings.md) and `make ret_window` (doc/ret_window.md); each was made on the earlier gate.

@@ -208,4 +208,4 @@ Review of the whole circuit
      - high
      - edge request held until decided; contention pull-ups
      - rows gate_balance_*, flop_pulse_narrow
-     - fixed (gate_balance, ss_cold and ff_hot, 2026-12-27)
+     - fixed (CI of 9b7a4e7)

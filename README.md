@@ -66,7 +66,7 @@ each, and doc/design-notes.md the failures met on the way.
 ## Results
 
 The figures below come from `signoff run signoff/blarik.toml` and `signoff run signoff/column.toml` in CI
-on a clean clone (2026-12-27, a779861, 8 cores), which ended SIGNOFF PASS for both. Every row is judged at the five corners of the locked limits (tt, ss_cold,
+on a clean clone (2026-12-27, 9b7a4e7, 8 cores), which ended SIGNOFF PASS for both. Every row is judged at the five corners of the locked limits (tt, ss_cold,
 ff_hot, sf_cold, fs_hot) unless it says otherwise, and the worst corner is given. "Extracted" means that the
 drawn column is simulated from its extracted netlist (wiring capacitance) and the other cells from their
 schematics.
@@ -81,14 +81,14 @@ schematics.
 | read wordline to Q, column alone (signoff/column.toml) | at most 8 ns | 3.77 ns | ss_cold | extracted | met |
 | hold SNM at 0.6 V, worst of 50 samples | at least 60 mV | 188.1 mV | sf_cold | schematic | met |
 | write margin at 0.8 V, worst of 50 samples | at least 100 mV | 133.6 mV | ss_cold | schematic | met |
-| retention current, 0.6 V, 27 C | at most 40 nA | 5.65 nA | tt | extracted | met |
-| retention current, 0.6 V, every corner | at most 1 uA | 485 nA | ff_hot | extracted | met |
+| retention current, 0.6 V, 27 C | at most 40 nA | 6.65 nA | tt | extracted | met |
+| retention current, 0.6 V, every corner | at most 1 uA | 492 nA | ff_hot | extracted | met |
 | write plus read energy, 0.8 V | at most 2 pJ | 1.80 pJ | tt | extracted | met |
 | hold SNM at 0.45 V (stretch) | positive | 181.3 mV | tt | schematic | met |
-| unselected wordline glitch, 0.8 V | at most 80 mV | 22.6 mV | ff_hot | extracted | met |
-| the same at 1.2 V | at most 120 mV | 34.8 mV | ff_hot | extracted | met |
-| WWL low to next data, 0.8 V | at least 1 ns | 2.04 ns | ss_cold | extracted | met |
-| the same at 1.2 V | at least 1 ns | 6.64 ns | fs_hot | extracted | met |
+| unselected wordline glitch, 0.8 V | at most 80 mV | 23.5 mV | ff_hot | extracted | met |
+| the same at 1.2 V | at most 120 mV | 35.9 mV | ff_hot | extracted | met |
+| WWL low to next data, 0.8 V | at least 1 ns | 1.99 ns | ss_cold | extracted | met |
+| the same at 1.2 V | at least 1 ns | 6.61 ns | fs_hot | extracted | met |
 | LEN before precharge | at least 0 ns | 1.35 ns | ff_hot | extracted | met |
 | VDDC restored before WWL falls | at least 1 ns | 1.25 ns | fs_hot | schematic | met |
 | the same at -20 C, 1.2 V | at least 1 ns | 1.24 ns | ff, -20 C | schematic | met |
@@ -102,7 +102,7 @@ schematics.
 | ISO after RET | at least 24 ns | 41.9 ns | ff_hot | schematic | met |
 | ISO falls with VDDP above 90 % | at least 90 % | 99.8 % | ff_hot | schematic | met |
 | wake from 0 V, both clock phases | 64 of 64 bits | 64 | every corner | extracted | met |
-| lines during wake | at most 80 mV | 5.44 mV | fs_hot | extracted | met |
+| lines during wake | at most 80 mV | 5.34 mV | fs_hot | extracted | met |
 | model read access against transistors (2 samples) | at most 15 % | 5.69 % | ss_cold | model, extracted | met |
 | bit-failure probability at 0.6 V (stretch) | at most 1e-6 | 2e-19 | sf_cold | model | met |
 | sequencer testbench: failures, cycles | 0, at least 1000 | 0, 1200 | Icarus | RTL | met |
@@ -111,16 +111,19 @@ schematics.
 | the write-path fault (write_wp_tap) | caught | caught | | | met |
 | RET 1 ns after a read's edge for 1, 4 or 8 ns: row 6's word, RDY high, a whole retention cycle, cells kept | 16 bits, RDY high, ISO above 90 %, 256 bits | 16, high, 100.1 %, 256 | ss_cold, ff_hot | extracted | met |
 | RET 0, 0.3 or 1 ns after a write's edge: the word taken whole, other rows kept | 16 bits, 240 bits | 16, 240 | ss_cold, ff_hot | extracted | met |
+| RET bisected to within 0.5 fs of the clock gate's balance point (24 runs): GCLK absent or one whole pulse, its narrowest width, the write whole or not taken, the arbiter decided, the last interval | 0 runs, 1 ns, 0 runs, 0 runs, 1 fs | 0, 7.56 ns, 0, 0, 0.48 fs | ss_cold, ff_hot | schematic | met |
+| the sequencer's flip-flop: narrowest clock pulse that it takes | at most 0.5 ns | 0.421 ns | ss_cold | schematic | met |
 
 The checkerboard at fs_hot, 1.2 V, which used to stop inside a write and then as the controller's entry delay
 ended, runs through with no step over 0.2 ns through the retention entry and the first 6 ns of each write's
 clock-low half; the 1.2 V runs at ff_hot and fs_hot take those windows, the 0.8 V runs run through without
 them (doc/design-notes.md). doc/datasheet.md is the user guide, with the timing, retention and plots.
 
-That CI run took 64 min of wall time and 466.9 simulation core-minutes (the sum of the run folders' times,
-tools/runtime.py): march_cb 234.0 (29.2 to 31.5 min a run at 0.8 V, 41.2 and 44.0 min at 1.2 V),
-write_margin 72.6, ret_read 36.1, wake 32.8, ret_write 28.5. That is above the 180 core-minutes that a
-two-core machine needs, and signoff/pending says so.
+That CI run took 85 min of wall time and 600.7 simulation core-minutes (the sum of the run folders' times,
+tools/runtime.py), with four design runs of the gate_balance bench sharing the machine for its first 35 min:
+march_cb 302.1 (its longest run 38.3 min), write_margin 73.7, gate_balance 52.7 (two runs), ret_read 37.5,
+wake 32.1, ret_write 30.2. That is above the 180 core-minutes that a two-core machine needs, and
+signoff/pending says so.
 
 ## Use
 

@@ -106,7 +106,7 @@ that follows a high phase, half a period away from any rising edge. RDY rises at
 takes no access, and the first access is taken at the edge after that. t_wake, from RET falling to the first
 edge that takes an access, ends on a clock edge: with the wake bench's 20 ns clock it is 55.9 ns with CLK
 high as RET falls and 65.9 ns with it low, the same edge at each of the five corners at 0.8 V (within
-0.04 ns; the wake bench of the CI sign-off of a779861, clean clone, 2026-12-27). The re-arm at a falling edge of CLK
+0.04 ns; the wake bench of the CI sign-off of 9b7a4e7, clean clone, 2026-12-27). The re-arm at a falling edge of CLK
 adds up to one clock period.
 
 | supply domain | supply | holds |
@@ -116,8 +116,8 @@ adds up to one clock period.
 
 | retention parameter | value | condition |
 |---|---|---|
-| retention current | 5.65 nA | tt, 27 C, 0.6 V (CI sign-off of a779861) |
-| retention current | 485 nA | ff, 85 C, 0.6 V (worst corner, the same run) |
+| retention current | 6.65 nA | tt, 27 C, 0.6 V (CI sign-off of 9b7a4e7) |
+| retention current | 492 nA | ff, 85 C, 0.6 V (worst corner, the same run) |
 | ISO after RET | 27.9 ns to 96.2 ns | ff -20 C 1.2 V to ss 85 C 0.8 V, pwrctl bench |
 | ISO after wake | 6.5 ns to 23.9 ns | ff -20 C 1.2 V to ss -20 C 0.8 V, pwrctl bench |
 | RET ahead of an edge that must take no access | at least 1 ns | the clock gate's balance point lies 0.599 ns before the edge at ss, -20 C, 0.8 V and 0.099 ns before it at ff, 85 C, 1.2 V (gate_balance, 2026-12-27) |
@@ -125,7 +125,7 @@ adds up to one clock period.
 | VDDP drop during a row write | 4.97 % | tt and ff, 85 C, 1.2 V (worst), pwrctl bench |
 
 The ISO and switch figures come from `signoff sim signoff/blarik.toml pwrctl --corner
-tt,ss_cold,ff_hot,sf_cold,fs_hot --at temp=-20,85 --at vdd=0.8,1.2` (2026-12-26, 20 runs). The retention currents are those of the CI sign-off of a779861 (clean clone,
+tt,ss_cold,ff_hot,sf_cold,fs_hot --at temp=-20,85 --at vdd=0.8,1.2` (2026-12-26, 20 runs). The retention currents are those of the CI sign-off of 9b7a4e7 (clean clone,
 2026-12-27), on the circuit described here.
 
 The model gives the retention current against supply and temperature from leakage fits made at the tt
@@ -169,7 +169,7 @@ Source: the model bench of the CI sign-off of 2026-12-25 at each of the five cor
 Every row is judged at the five corners of the locked limits (tt, ss_cold, ff_hot, sf_cold, fs_hot) unless
 it says otherwise. "Extracted" means the drawn column from its extracted netlist with the other cells as
 schematics. Every figure comes from the CI sign-off (`signoff run signoff/blarik.toml` and
-`signoff run signoff/column.toml`, clean clone, 2026-12-27, a779861, both SIGNOFF PASS).
+`signoff run signoff/column.toml`, clean clone, 2026-12-27, 9b7a4e7, both SIGNOFF PASS).
 
 | row | limit | worst | at | from | status |
 |---|---|---|---|---|---|
@@ -180,8 +180,8 @@ schematics. Every figure comes from the CI sign-off (`signoff run signoff/blarik
 | the same, worst of 20 mismatch samples | at most 8 ns | 4.86 ns | ss_cold | extracted | met |
 | hold SNM at 0.6 V, worst of 50 samples | at least 60 mV | 188.1 mV | sf_cold | schematic | met |
 | write margin at 0.8 V, worst of 50 samples | at least 100 mV | 133.6 mV | ss_cold | schematic | met |
-| retention current, 0.6 V, 27 C | at most 40 nA | 5.65 nA | tt | extracted | met |
-| retention current, 0.6 V | at most 1 uA | 485 nA | ff_hot | extracted | met |
+| retention current, 0.6 V, 27 C | at most 40 nA | 6.65 nA | tt | extracted | met |
+| retention current, 0.6 V | at most 1 uA | 492 nA | ff_hot | extracted | met |
 | write plus read energy, 0.8 V | at most 2 pJ | 1.80 pJ | tt | extracted | met |
 | model read access against transistors | at most 15 % | 5.69 % | ss_cold | model and extracted | met |
 | sequencer testbench failures | 0 | 0 of 1200 cycles | Icarus | RTL | met |
@@ -189,7 +189,7 @@ schematics. Every figure comes from the CI sign-off (`signoff run signoff/blarik
 | hold SNM at 0.45 V (stretch) | positive | 181.3 mV | tt | schematic | met |
 | bit-failure probability at 0.6 V (stretch) | at most 1e-6 | 2e-19 | sf_cold | model | met |
 | restore lead at -20 C, 1.2 V | at least 1 ns | 1.24 ns | ff, -20 C | schematic | met |
-| unselected wordline glitch, 0.8 V | at most 80 mV | 22.6 mV | ff_hot | extracted | met |
+| unselected wordline glitch, 0.8 V | at most 80 mV | 23.5 mV | ff_hot | extracted | met |
 
 The project's own rows (orderings, clamps, switch, wake) are in the README's results table. Every row is met.
 What is still open (the sign-off's run time and a few points of the architecture) is listed in signoff/pending.

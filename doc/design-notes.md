@@ -774,3 +774,11 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   settled 2.5 ns after the edge (`signoff sim signoff/blarik.toml flop_pulse --corner ss_cold`, 2026-12-27).
 - Not run again on this gate: `make ret_edge` (doc/ret_edge.md, about 11 core-hours), `make crossings`
   (doc/crossings.md) and `make ret_window` (doc/ret_window.md); each was made on the earlier gate.
+- Shown by the CI run of 9b7a4e7 on a clean clone (8 cores, 2026-12-27, its first 35 min sharing the machine
+  with the four design runs above): SIGNOFF PASS for both configurations, 47 of 47 rows and the three planted
+  faults, 166 tests, in 85 min and 600.7 core-minutes (gate_balance 52.7 for its two bisections, flop_pulse
+  0.4). The balance rows gave the figures above, to the digit. Against the CI run of a779861, the rows that the
+  clock gate reaches moved by less than a tenth of their distance to the limit: retention current 6.65 nA at
+  tt (5.65) and 492 nA at ff_hot (485), the glitch 23.5 mV at 0.8 V (22.6) and 35.9 mV at 1.2 V (34.8), the
+  WWL-to-data gap 1.99 ns at 0.8 V (2.04) and 6.61 ns at 1.2 V (6.64), lines during wake 5.34 mV (5.44),
+  ret_pulse_cycle 100.11 % (100.08); t_wake 55.9 and 65.9 ns as before.

@@ -66,7 +66,8 @@ each, and doc/design-notes.md the failures met on the way.
 ## Results
 
 The figures below come from `signoff run signoff/blarik.toml` and `signoff run signoff/column.toml` in CI
-on a clean clone (2026-12-27, 9b7a4e7, 8 cores), which ended SIGNOFF PASS for both. Every row is judged at the five corners of the locked limits (tt, ss_cold,
+on a clean clone (2026-12-27, 9b7a4e7, 8 cores), which ended SIGNOFF PASS for both; the CI run of 0ccb54c,
+which changed only documents, gave every figure the same. Every row is judged at the five corners of the locked limits (tt, ss_cold,
 ff_hot, sf_cold, fs_hot) unless it says otherwise, and the worst corner is given. "Extracted" means that the
 drawn column is simulated from its extracted netlist (wiring capacitance) and the other cells from their
 schematics.
@@ -119,11 +120,10 @@ ended, runs through with no step over 0.2 ns through the retention entry and the
 clock-low half; the 1.2 V runs at ff_hot and fs_hot take those windows, the 0.8 V runs run through without
 them (doc/design-notes.md). doc/datasheet.md is the user guide, with the timing, retention and plots.
 
-That CI run took 85 min of wall time and 600.7 simulation core-minutes (the sum of the run folders' times,
-tools/runtime.py), with four design runs of the gate_balance bench sharing the machine for its first 35 min:
-march_cb 302.1 (its longest run 38.3 min), write_margin 73.7, gate_balance 52.7 (two runs), ret_read 37.5,
-wake 32.1, ret_write 30.2. That is above the 180 core-minutes that a two-core machine needs, and
-signoff/pending says so.
+The CI run of 0ccb54c, alone on the machine, took 74 min of wall time and 513.3 simulation core-minutes
+(the sum of the run folders' times, tools/runtime.py): march_cb 230.0 (its longest run 28.6 min),
+write_margin 72.9, gate_balance 51.2 (two runs), ret_read 37.5, wake 30.3, ret_write 29.3. That is above
+the 180 core-minutes that a two-core machine needs, and signoff/pending says so.
 
 ## Use
 

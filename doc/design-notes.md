@@ -782,3 +782,7 @@ Runs are `signoff sim signoff/blarik.toml BENCH --corner CORNER` unless stated, 
   tt (5.65) and 492 nA at ff_hot (485), the glitch 23.5 mV at 0.8 V (22.6) and 35.9 mV at 1.2 V (34.8), the
   WWL-to-data gap 1.99 ns at 0.8 V (2.04) and 6.61 ns at 1.2 V (6.64), lines during wake 5.34 mV (5.44),
   ret_pulse_cycle 100.11 % (100.08); t_wake 55.9 and 65.9 ns as before.
+- The CI run of 0ccb54c (clean clone, 8 cores, 2026-12-27, alone on the machine), on the documents above: SIGNOFF
+  PASS for both, 47 of 47 rows, the three planted faults and 170 tests, every row's figure the same as in the
+  run of 9b7a4e7 (the two spec tables compared), in 74 min and 513.3 core-minutes (gate_balance 51.2); the
+  blarik spec check took 4072 s.

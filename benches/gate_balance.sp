@@ -281,7 +281,8 @@ while n lt 24
   let n = n + 1
 end
 echo "# $&runs runs, $&fails failed measures, $&bad_bracket runs 0 and 1 against their expected outcome"
-if (runs eq 24) & (bad_bracket eq 0) & (fails eq 0)
+* the width and the lateness come only from whole pulses; with none, they are not printed
+if (runs eq 24) & (bad_bracket eq 0) & (fails eq 0) & (width_min lt 1e9)
   let bal_step_fs = (lo - hi)*1e15
   let bal_ret_ps = (lo + hi)/2*1e12
   echo bal_runs = $&runs

@@ -44,7 +44,8 @@ XBp seen seenb VDD VDD sg13_lv_pmos w=0.15u l=0.3u ng=1
 XBn seen seenb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * rearm = NOR3(seenb, CLK, h): a falling edge of CLK after it, once the held request has cleared,
-* so that the stop is released only after x1's hold has let go
+* so that the stop is released only after x1's hold has let go; h adds one PMOS to the stack and one
+* NMOS, at the sizes of the other two, as rearm's timing is half a period
 XEp1 e1    seenb VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1
 XEp2 e2    CLK   e1  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XEp3 rearm h     e2  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -69,6 +70,7 @@ XGn en enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * decided. Each stack has its regenerating device at the bottom, its source on VSS.
 * pull-up: h and a on the supply side keep x0 charged through the high phase, so CLK's fall lifts
 * x1 through one device, 0.6u each: with CLK on the supply side GCLK fell 1.1 ns later at ss -20 C
+* (a gate-alone deck, not kept: doc/design-notes.md, the clock gate at its balance point)
 XX1p4 x0 h   VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XX1p5 x0 a   VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XX1p1 x1 CLK x0  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -102,7 +104,7 @@ XE2p2 x2  hb   pe2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * stay low while the arbiter is undecided: a late edge, never a runt.
 XMp g1 x1 x2  VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
 XMn g1 x1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* g2 drives two gates only: minimum size
+* g2 drives two minimum gates (a's NOR and one contention PMOS): minimum size
 XSp g2 x2 x1  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XSn g2 x2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
@@ -121,14 +123,18 @@ XW1p w1 GCLK VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
 XW1n w1 GCLK VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
 XW2p wd w1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
 XW2n wd w1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
-* a = NOR2(g2, wd): the request is not done yet
+* a = NOR2(g2, wd): the request is not done yet; it drives four gates of 0.3u to 0.6u, none of them
+* on GCLK's rising path, so minimum NMOS and 0.3u PMOS; the outer PMOS long, off in retention
 XNp1 n1 g2 VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1
 XNp2 a  wd n1  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XNn1 a  g2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XNn2 a  wd VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * h = MAJ(CLK, a, h): set by CLK while not done, cleared once CLK is low and the request done; hb = /h
 * A majority gate, not a ratioed latch: it holds without a fight at every corner. Off in retention
-* (a low), with CLK on inner devices only, so a running clock switches no node there.
+* (a low), with CLK on inner devices only, so a running clock switches no node there. The CLK.a
+* branch, 0.3u, sets h within the high phase; the branches through h only hold it: minimum width.
+* h drives the hold pair (0.6u and 0.4u gates) and rearm: a 0.3u inverter, its PMOS long, off in
+* retention.
 XHMn1 hb  CLK hm1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XHMn2 hm1 a   VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XHMn3 hb  CLK hm2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
